@@ -1,0 +1,236 @@
+* PAISA integrator loop stability
+.include spice/paisa_int.spice
+
+* supplies, reference through 50 Ohm, bias
+* VREFP carries the V/I loop's injection, which stays off while the OTA loops are measured.
+vdd vdd 0 {vdd}
+vcm vcm 0 {vcm}
+vrp nrp 0 dc {vrefp} ac 0
+rrp nrp vrefp 50
+vrn nrn 0 {vrefn}
+rrn nrn vrefn 50
+xbias vrefp vrefn ibias1 ibias2 icomp ihyst vdd 0 paisa_bias
+
+* controls: running, input gates closed
+vrst rst 0 0
+vsw sw 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+vhalf half 0 0
+
+* input and DAC sources at common mode
+* 100 Ohm stands for the input source, 400 Ohm for the DAC gates.
+rxp vcm xp 100
+rxn vcm xn 100
+rdp1 vcm dp1 400
+rdn1 vcm dn1 400
+rdp2 vcm dp2 400
+rdn2 vcm dn2 400
+
+* first integrator, loaded by the second
+xint1 xp xn dp1 dn1 vcm vcm v1p v1n vcm ibias1 t4 t3 t2 t1 t0 half rst sw vdd 0 paisa_int
+
+* second integrator, loaded by the comparator, which drives the sampler and the ramp gate
+xint2 v1p v1n dp2 dn2 vcm vcm v2p v2n vcm ibias2 t4 t3 t2 t1 t0 half rst sw vdd 0 paisa_int
+xcomp v2p v2n comp icomp ihyst vdd 0 paisa_comp
+xff clk comp 0 0 vdd vdd q qn sky130_fd_sc_hd__dfxbp_1
+xgate comp vdd 0 0 vdd vdd toward sky130_fd_sc_hd__xor2_1
+vclk clk 0 0
+
+.control
+set num_threads=1
+set fail = 0
+set pm1 = 1000
+set ugbw1 = 1e15
+set gain1 = 1000
+set pm2 = 1000
+set ugbw2 = 1e15
+set cmpm1 = 1000
+set cmpm2 = 1000
+
+* tail headroom of OTA1 at the operating point
+op
+let headroom = -1e6
+let vds0 = @m.xint1.xota.xm0.msky130_fd_pr__nfet_01v8[vds]
+let vdsat0 = @m.xint1.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat]
+let headroom = (vds0 - vdsat0)*1000
+let iota = @m.xint1.xota.xm0.msky130_fd_pr__nfet_01v8[id]
+let vsupply = v(vdd)
+set headroom = $&headroom
+set vsupply = $&vsupply
+if headroom < -1e5
+  echo "error: no operating point for the tail device"
+  set fail = 1
+end
+echo "info: v1 $&v(v1p) $&v(v1n), v2 $&v(v2p) $&v(v2n), OTA1 tail $&iota A"
+
+* Tian's method on the probe pair at each OTA's output. Each loop takes a voltage and a
+* current injection, in antiphase for the differential loop and in phase for the common mode.
+foreach code 0 31
+  set level = 0
+  if $code = 31
+    set level = $vsupply
+  end
+  alter vt4 dc = $level
+  alter vt3 dc = $level
+  alter vt2 dc = $level
+  alter vt1 dc = $level
+  alter vt0 dc = $level
+  alter vhalf dc = $level
+  foreach stage 1 2
+    set ota = xint1
+    set outp = v1p
+    set outn = v1n
+    if $stage = 2
+      set ota = xint2
+      set outp = v2p
+      set outn = v2n
+    end
+    foreach phase 180 0
+
+      * voltage injection
+      alter @v.{$ota}.xota.vprobep[acmag] = 1
+      alter @v.{$ota}.xota.vproben[acmag] = 1
+      alter @v.{$ota}.xota.vproben[acphase] = $phase
+      ac dec 40 10 3e9
+      set vplot = $curplot
+      if $phase = 180
+        let tv = -(v({$ota}.xota.op) - v({$ota}.xota.on))/(v($outp) - v($outn))
+        let aol = mag((v({$ota}.xota.op) - v({$ota}.xota.on))/(v({$ota}.sp) - v({$ota}.sn)))
+      else
+        let tv = -(v({$ota}.xota.op) + v({$ota}.xota.on))/(v($outp) + v($outn))
+        let aol = mag(tv)
+      end
+      let aoldb = db(aol[0])
+      alter @v.{$ota}.xota.vprobep[acmag] = 0
+      alter @v.{$ota}.xota.vproben[acmag] = 0
+      alter @v.{$ota}.xota.vproben[acphase] = 0
+
+      * current injection
+      alter @i.{$ota}.xota.iprobep[acmag] = 1
+      alter @i.{$ota}.xota.iproben[acmag] = 1
+      alter @i.{$ota}.xota.iproben[acphase] = $phase
+      ac dec 40 10 3e9
+      if $phase = 180
+        let ib = -(i(v.{$ota}.xota.vprobep) - i(v.{$ota}.xota.vproben))
+      else
+        let ib = -(i(v.{$ota}.xota.vprobep) + i(v.{$ota}.xota.vproben))
+      end
+      alter @i.{$ota}.xota.iprobep[acmag] = 0
+      alter @i.{$ota}.xota.iproben[acmag] = 0
+      alter @i.{$ota}.xota.iproben[acphase] = 0
+
+      * loop gain, unity crossing and margin
+      * The first downward crossing gives the bandwidth; the margin is the worst over all of them.
+      let tv = {$vplot}.tv
+      let ti = (2 - ib)/ib
+      let t = (tv*ti - 1)/(tv + ti + 2)
+      let tm = mag(t)
+      let tph = 180/pi*cph(t)
+      let ugf = -1
+      let phu = -1000
+      let crossings = 0
+      let f = real(frequency)
+      let k = 1
+      while k < length(tm)
+        if tm[k] < 1
+          if tm[k - 1] >= 1
+            let x = ln(tm[k - 1])/(ln(tm[k - 1]) - ln(tm[k]))
+            let fx = exp(ln(f[k - 1]) + x*(ln(f[k]) - ln(f[k - 1])))
+            let phx = tph[k - 1] + x*(tph[k] - tph[k - 1])
+            if crossings = 0
+              let ugf = fx
+              let phu = phx
+            end
+            if phx < phu
+              let phu = phx
+            end
+            let crossings = crossings + 1
+          end
+        end
+        let k = k + 1
+      end
+      if phu < -900
+        echo "error: no unity crossing for $ota, phase $phase, code $code"
+        set fail = 1
+      else
+        let pm = 180 + phu
+        let fu = ugf/1e6
+        let gain = {$vplot}.aoldb
+        echo "info: $ota phase $phase code $code ugbw $&fu MHz pm $&pm deg low-frequency gain $&gain dB crossings $&crossings"
+        if $phase = 180
+          if $stage = 1
+            if pm < $pm1
+              set pm1 = $&pm
+            end
+            if fu < $ugbw1
+              set ugbw1 = $&fu
+            end
+            if gain < $gain1
+              set gain1 = $&gain
+            end
+          else
+            if pm < $pm2
+              set pm2 = $&pm
+            end
+            if fu < $ugbw2
+              set ugbw2 = $&fu
+            end
+          end
+        else
+          if $stage = 1
+            if pm < $cmpm1
+              set cmpm1 = $&pm
+            end
+          else
+            if pm < $cmpm2
+              set cmpm2 = $&pm
+            end
+          end
+        end
+      end
+    end
+  end
+end
+
+* V/I loop of the bias: the loop closes with unity feedback from the RH node to the amplifier,
+* so the closed-loop response T from VREFP to that node gives the loop gain as T/(1-T)
+alter vrp acmag = 1
+ac dec 50 1k 10g
+let tcl = v(xbias.x)/v(vrefp)
+let viloop = tcl/(1 - tcl)
+let vimag = db(viloop)
+let viph = 180*cph(viloop)/pi
+let sentinel = 1e12
+let viugf = sentinel
+let viphu = sentinel
+meas ac viugf when vimag=0 fall=1
+if viugf >= sentinel
+  echo "error: no unity crossing in the V/I loop"
+  set fail = 1
+else
+  meas ac viphu find viph at=viugf
+  let vipm = 180 + viphu
+  set vipm = $&vipm
+end
+
+* figures
+if $fail = 0
+  echo "ota1_pm_deg = $pm1"
+  echo "ota1_ugbw_mhz = $ugbw1"
+  echo "ota1_gain_db = $gain1"
+  echo "ota2_pm_deg = $pm2"
+  echo "ota2_ugbw_mhz = $ugbw2"
+  echo "cmfb1_pm_deg = $cmpm1"
+  echo "cmfb2_pm_deg = $cmpm2"
+  echo "tail_headroom_mv = $headroom"
+  echo "vi_pm_deg = $vipm"
+else
+  echo "error: a loop measurement failed, no figures printed"
+  quit 1
+end
+.endc
+.end

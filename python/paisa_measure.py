@@ -1,0 +1,264 @@
+"""Bitstream and calibration measurements for the PAISA testbenches."""
+
+import os
+import sys
+
+import numpy as np
+
+# window lengths of the dc testbench, in sampler cycles
+SETTLE_CYCLES = 100
+WINDOW_CYCLES = 400
+
+# target time constants
+RESIDUAL_TARGET = 250e-9
+FMAX_PRODUCT_TARGET = 62.5e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2:
+            raise MeasureError(f"{path}: no vector names in the first line")
+        rows = []
+        for number, line in enumerate(handle, 2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, the header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def need(table, *names):
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError("missing vectors: " + ", ".join(missing))
+    return [table[name] for name in names]
+
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level, rising or falling, by linear interpolation."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def clock_edges(time, clock):
+    """Rising edges of the sampler clock at half its swing."""
+    level = 0.5 * (np.min(clock) + np.max(clock))
+    edges = crossings(time, clock, level, rising=True)
+    if len(edges) < 3:
+        raise MeasureError("fewer than three clock edges")
+    return edges
+
+
+def sample(time, value, at):
+    return np.interp(at, time, value)
+
+
+def bits_after_edges(time, bitstream, edges, threshold):
+    """The flip-flop's output half a period after each rising clock edge."""
+    period = np.median(np.diff(edges))
+    levels = sample(time, bitstream, edges + 0.5 * period)
+    return (levels > threshold).astype(int)
+
+
+def bitstream_mean(bits):
+    """Mean of 2*BS - 1, which equals x/Vs for a working loop."""
+    if len(bits) == 0:
+        raise MeasureError("empty bit window")
+    return float(np.mean(2 * np.asarray(bits) - 1))
+
+
+def toggle_rate(bits):
+    """Bit changes per sampler cycle."""
+    bits = np.asarray(bits)
+    if len(bits) < 2:
+        raise MeasureError("a toggle rate needs two bits at least")
+    return float(np.count_nonzero(np.diff(bits))) / (len(bits) - 1)
+
+
+def plateaus(levels, tolerance):
+    """Runs of equal input, as (first, last + 1) indices into the edge list."""
+    runs = []
+    start = 0
+    for index in range(1, len(levels) + 1):
+        if index == len(levels) or abs(levels[index] - levels[start]) > tolerance:
+            runs.append((start, index))
+            start = index
+    return runs
+
+
+def dc_figures(table, threshold):
+    """Worst DC error at +-0.4 FS and the idle toggle rate, from the dc testbench's vectors."""
+    time, clock, bitstream, signal, reference = need(table, "time", "clk", "bs", "x", "vs")
+    edges = clock_edges(time, clock)
+    ratio = sample(time, signal, edges) / sample(time, reference, edges)
+    runs = plateaus(ratio, tolerance=0.005)
+
+    windows = {}
+    for target in (0.4, -0.4, 0.0):
+        found = [run for run in runs
+                 if abs(np.mean(ratio[run[0]:run[1]]) - target) < 0.05
+                 and run[1] - run[0] >= SETTLE_CYCLES + WINDOW_CYCLES]
+        if not found:
+            raise MeasureError(f"no input plateau of {SETTLE_CYCLES + WINDOW_CYCLES} cycles at {target:+.1f} FS")
+        first = found[-1][0] + SETTLE_CYCLES
+        windows[target] = (first, first + WINDOW_CYCLES)
+
+    if "caldone" in table:
+        start = edges[windows[0.4][0] - SETTLE_CYCLES]
+        if sample(time, table["caldone"], start) < threshold:
+            raise MeasureError("calibration not done when the first input plateau starts")
+
+    bits = bits_after_edges(time, bitstream, edges, threshold)
+    errors = {}
+    for target in (0.4, -0.4):
+        first, last = windows[target]
+        errors[target] = 100 * abs(bitstream_mean(bits[first:last]) - float(np.mean(ratio[first:last])))
+    first, last = windows[0.0]
+    figures = {
+        "error_pct_fs": max(errors.values()),
+        "error_pos_pct_fs": errors[0.4],
+        "error_neg_pct_fs": errors[-0.4],
+        "toggle_rate": toggle_rate(bits[first:last]),
+    }
+    if "supply" in table:
+        start = edges[min(window[0] for window in windows.values())]
+        stop = edges[max(window[1] for window in windows.values()) - 1]
+        figures["power_mw"] = 1e3 * mean_over(time, table["supply"], start, stop)
+    return figures
+
+
+def mean_over(time, value, start, stop):
+    """Time average of a waveform with uneven steps between two times."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
+
+
+def slope_before(time, value, at, span):
+    """Least-squares slope of value over the span that ends 0.5 ns before a time."""
+    mask = (time >= at - span) & (time <= at - 0.5e-9)
+    if np.count_nonzero(mask) < 3:
+        raise MeasureError(f"too few points for a slope before {at * 1e9:.2f} ns")
+    return float(np.polyfit(time[mask], value[mask], 1)[0])
+
+
+def trip_points(time, v2, comparator, threshold, start, stop, gate=None, span=20e-9):
+    """Comparator edges in a time range (and where a gate is high), with v2 and its slope there."""
+    points = []
+    for rising in (True, False):
+        for at in crossings(time, comparator, threshold, rising):
+            if start <= at <= stop and (gate is None or sample(time, gate, at) > threshold):
+                points.append((rising, float(sample(time, v2, at)), slope_before(time, v2, at, span)))
+    return points
+
+
+def zero_slope_trip(points, rising):
+    """Trip level extrapolated to zero slope from edges at two or more slopes."""
+    chosen = [(abs(slope), level) for edge, level, slope in points if edge == rising]
+    slopes = np.array([slope for slope, _ in chosen])
+    if len(chosen) < 2 or np.ptp(slopes) < 0.2 * np.max(slopes):
+        raise MeasureError("trip points at two distinct slopes are needed for each direction")
+    return float(np.polyfit(slopes, [level for _, level in chosen], 1)[1])
+
+
+def residual_figures(trips, dac_trips, reference):
+    """Residuals of R2C2*Vs/Delta and R2C2*Delta/Vs from trip points and DAC2 ramp slopes."""
+    if not dac_trips:
+        raise MeasureError("no comparator edges during the DAC2 ramp")
+    rising = [abs(slope) for edge, _, slope in dac_trips if edge]
+    falling = [abs(slope) for edge, _, slope in dac_trips if not edge]
+    if not rising or not falling:
+        raise MeasureError("the DAC2 ramp needs both rising and falling edges")
+    # the held v1 offset speeds one direction and slows the other, so average them
+    slope = 0.5 * (np.mean(rising) + np.mean(falling))
+    r2c2 = reference / slope
+
+    points = trips + dac_trips
+    delta = zero_slope_trip(points, True) - zero_slope_trip(points, False)
+    if delta <= 0:
+        raise MeasureError(f"trip width {delta * 1e3:.1f} mV is not positive")
+    residual = r2c2 * reference / delta / RESIDUAL_TARGET - 1
+    fmax_error = r2c2 * delta / reference / FMAX_PRODUCT_TARGET - 1
+    return {
+        "residual_pct": 100 * abs(residual),
+        "residual_signed_pct": 100 * residual,
+        "fmax_error_pct": 100 * fmax_error,
+        "delta_mv": 1e3 * delta,
+        "r2c2_ns": 1e9 * r2c2,
+    }
+
+
+def first_crossing(time, value, level, rising, after=-np.inf, what="signal"):
+    found = [at for at in crossings(time, value, level, rising) if at > after]
+    if not found:
+        raise MeasureError(f"{what} never {'rose' if rising else 'fell'}")
+    return found[0]
+
+
+def cal_figures(table, threshold):
+    """Calibration cycles, code and residuals, from the cal testbench's vectors."""
+    time, clock, v2, comparator, reset, done, seek, ramp, reference = need(
+        table, "time", "clk", "v2", "comp", "rstn", "caldone", "seek", "measramp", "vs")
+    edges = clock_edges(time, clock)
+    release = first_crossing(time, reset, threshold, True, what="RST_N")
+    finish = first_crossing(time, done, threshold, True, after=release, what="CAL_DONE")
+    cycles = int(np.count_nonzero((edges > release) & (edges <= finish)))
+
+    period = np.median(np.diff(edges))
+    bits = [sample(time, table[f"t{bit}"], finish + period) > threshold for bit in range(5)]
+    code = sum(int(bit) << index for index, bit in enumerate(bits))
+
+    ramp_start = first_crossing(time, ramp, threshold, True, after=finish, what="MEAS_RAMP")
+    seek_trips = trip_points(time, v2, comparator, threshold, release, ramp_start, gate=seek)
+    dac_trips = trip_points(time, v2, comparator, threshold, ramp_start + 2 * period, time[-1])
+
+    figures = {"cycles": cycles, "code": code}
+    figures.update(residual_figures(seek_trips, dac_trips, float(np.mean(reference[time > ramp_start]))))
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("dc", "cal"):
+        print("usage: paisa_measure.py dc|cal  (reads $SIGNOFF_DIR/BENCH.txt)", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        table = read_table(os.path.join(folder, f"{bench}.txt"))
+        figures = dc_figures(table, supply / 2) if bench == "dc" else cal_figures(table, supply / 2)
+    except MeasureError as error:
+        print(f"paisa_measure {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,86 @@
+* PAISA modulator: two integrators, hysteresis comparator, sampler, DACs, bias and glue
+
+.subckt paisa_mod INP INN VREFP VREFN VCM CLK RST_N MEAS BS T4 T3 T2 T1 T0 CAL_DONE VDD VSS
+
+* bias
+xbias VREFP VREFN iota1 iota2 icomp ihyst VDD VSS paisa_bias
+
+* calibration logic, co-simulated, on the sampler's own clock
+xbrst RST_N VSS VSS VDD VDD rst_n sky130_fd_sc_hd__buf_2
+xbmeas MEAS VSS VSS VDD VDD meas sky130_fd_sc_hd__buf_2
+acal_in [clkb rst_n q meas] [lclk lrst_n lbs lmeas] cal_to_logic
+acal [lmeas lbs lrst_n lclk]
++ [ldone lmramp lseek lup lrun lint2 lbusy lhalf lt4 lt3 lt2 lt1 lt0] cal_logic
+acal_out [ldone lmramp lseek lup lrun lint2 lbusy lhalf lt4 lt3 lt2 lt1 lt0]
++ [done_a mramp_a seek_a up_a run_a int2_a busy_a half_a t4_a t3_a t2_a t1_a t0_a] cal_to_analog
+.model cal_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model cal_logic d_cosim simulation="$ROOT/build/cosim/paisa_cal_cosim.so" delay=300p
+.model cal_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+
+* logic outputs through kit buffers
+xbt4 t4_a VSS VSS VDD VDD t4 sky130_fd_sc_hd__buf_2
+xbt3 t3_a VSS VSS VDD VDD t3 sky130_fd_sc_hd__buf_2
+xbt2 t2_a VSS VSS VDD VDD t2 sky130_fd_sc_hd__buf_2
+xbt1 t1_a VSS VSS VDD VDD t1 sky130_fd_sc_hd__buf_2
+xbt0 t0_a VSS VSS VDD VDD t0 sky130_fd_sc_hd__buf_2
+xbhalf half_a VSS VSS VDD VDD half sky130_fd_sc_hd__buf_2
+xbbusy busy_a VSS VSS VDD VDD busy sky130_fd_sc_hd__buf_2
+xibusy busy VSS VSS VDD VDD busy_n sky130_fd_sc_hd__inv_2
+xbrst2 int2_a VSS VSS VDD VDD int2rst sky130_fd_sc_hd__buf_2
+xbrun run_a VSS VSS VDD VDD run sky130_fd_sc_hd__buf_2
+xbup up_a VSS VSS VDD VDD up sky130_fd_sc_hd__buf_2
+xbseek seek_a VSS VSS VDD VDD seek sky130_fd_sc_hd__buf_2
+xbmr mramp_a VSS VSS VDD VDD measramp sky130_fd_sc_hd__buf_2
+xbdone done_a VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_2
+xot4 t4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
+xot3 t3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
+xot2 t2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
+xot1 t1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
+xot0 t0 VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
+
+* first integrator: input through its gate, DAC1 subtracts y
+xint1 INP INN d1p d1n nc1p nc1n v1p v1n VCM iota1 t4 t3 t2 t1 t0 half busy busy_n VDD VSS paisa_int
+xdac1 bsd busy_n VREFP VREFN d1n d1p VDD VSS paisa_dac
+
+* second integrator: DAC2 adds y, calibration path through Rcal
+xint2 v1p v1n d2p d2n cp cn v2p v2n VCM iota2 t4 t3 t2 t1 t0 half int2rst VDD VDD VSS paisa_int
+xor2 busy_n measramp VSS VSS VDD VDD en2 sky130_fd_sc_hd__or2_1
+xdac2 bsd en2 VREFP VREFN d2p d2n VDD VSS paisa_dac
+xdacc up calen VREFP VREFN cn cp VDD VSS paisa_dac
+
+* ramp gate: a seek stops on the unsampled comparator
+xiseek seek VSS VSS VDD VDD seek_n sky130_fd_sc_hd__inv_1
+xxor up comp VSS VSS VDD VDD toward sky130_fd_sc_hd__xor2_1
+xgate toward seek_n run VSS VSS VDD VDD calen sky130_fd_sc_hd__o21a_1
+
+* calibration path parked at VCM while its ramp is stopped
+* A floating far end of Rcal kept charging C2 through the resistor's own capacitance for about 10 ns
+* after the gate opened, 35 mV past the trip point. Parked at VCM, the current stops within the gate delay.
+xpark calen busy_n VSS VSS VDD VDD park sky130_fd_sc_hd__nor2_1
+xipark park VSS VSS VDD VDD park_n sky130_fd_sc_hd__inv_1
+xpkpn cp park VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xpkpp cp park_n VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xpknn cn park VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xpknp cn park_n VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+
+* comparator and sampler
+xcomp v2p v2n comp icomp ihyst VDD VSS paisa_comp
+xclk CLK VSS VSS VDD VDD clkb sky130_fd_sc_hd__clkbuf_4
+xff clkb comp VSS VSS VDD VDD q q_n sky130_fd_sc_hd__dfxbp_1
+
+* bit drivers: DACs and the output pin
+xbsd q VSS VSS VDD VDD bsd sky130_fd_sc_hd__buf_4
+xbso q VSS VSS VDD VDD BS sky130_fd_sc_hd__buf_2
+
+* wire loads
+cw1p v1p VSS 10f
+cw1n v1n VSS 10f
+cw2p v2p VSS 10f
+cw2n v2n VSS 10f
+cwbsd bsd VSS 15f
+cwclk clkb VSS 10f
+cwcomp comp VSS 5f
+cwcal calen VSS 5f
+cwcp cp VSS 5f
+cwcn cn VSS 5f
+.ends paisa_mod
