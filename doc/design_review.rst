@@ -72,3 +72,28 @@ The plan was reviewed before any design work, by reading it against the specific
      - minor
      - Paired probes, overdrive steps, BS input delays and a reset synchroniser.
      - stability and hyst testbenches; the flow (release 0.3)
+
+Changes made while building the first cut
+-----------------------------------------
+
+Two blocks depart from the plan, each after a failing simulation. They have not yet been through a review by readers who had no part in them, which is due before release 0.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - The plan's comparator, with hysteresis set by the load ratio α, took 23 ns at 10 mV overdrive with L = 1 µm loads, and with short loads Δ read 153, 310 and 404 mV at fast, tt and slow.
+     - serious
+     - The output steers 2.03·IHYST between the source nodes of the degenerated pair, so Δ is a resistor ratio times Vs with no α term, and the cross-coupled load stays below latch-up (α = 0.85). The Vgs term of the plan is replaced by the pair's body-effect factor, trimmed by the RH length.
+     - hyst at tt, slow and fast with 20 seeds each
+   * - C2
+     - With the calibration path floated by its DAC, v2 went on 35 mV past each trip point, and the search landed at −8.8% in R2C2·Δ/Vs.
+     - serious
+     - Both far ends of Rcal are parked at VCM while the ramp gate holds the path open.
+     - cal at tt prints ``fmax_error_pct``

@@ -6,9 +6,10 @@
 xbias VREFP VREFN iota1 iota2 icomp ihyst VDD VSS paisa_bias
 
 * calibration logic, co-simulated, on the sampler's own clock
-xbrst RST_N VSS VSS VDD VDD rst_n sky130_fd_sc_hd__buf_2
-xbmeas MEAS VSS VSS VDD VDD meas sky130_fd_sc_hd__buf_2
-acal_in [clkb rst_n q meas] [lclk lrst_n lbs lmeas] cal_to_logic
+* ngspice folds case, so no inner net may take a port's name (t3 is T3)
+xbrst RST_N VSS VSS VDD VDD reset_n sky130_fd_sc_hd__buf_2
+xbmeas MEAS VSS VSS VDD VDD meas_in sky130_fd_sc_hd__buf_2
+acal_in [clkb reset_n q meas_in] [lclk lrst_n lbs lmeas] cal_to_logic
 acal [lmeas lbs lrst_n lclk]
 + [ldone lmramp lseek lup lrun lint2 lbusy lhalf lt4 lt3 lt2 lt1 lt0] cal_logic
 acal_out [ldone lmramp lseek lup lrun lint2 lbusy lhalf lt4 lt3 lt2 lt1 lt0]
@@ -18,11 +19,11 @@ acal_out [ldone lmramp lseek lup lrun lint2 lbusy lhalf lt4 lt3 lt2 lt1 lt0]
 .model cal_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * logic outputs through kit buffers
-xbt4 t4_a VSS VSS VDD VDD t4 sky130_fd_sc_hd__buf_2
-xbt3 t3_a VSS VSS VDD VDD t3 sky130_fd_sc_hd__buf_2
-xbt2 t2_a VSS VSS VDD VDD t2 sky130_fd_sc_hd__buf_2
-xbt1 t1_a VSS VSS VDD VDD t1 sky130_fd_sc_hd__buf_2
-xbt0 t0_a VSS VSS VDD VDD t0 sky130_fd_sc_hd__buf_2
+xbt4 t4_a VSS VSS VDD VDD trim4 sky130_fd_sc_hd__buf_2
+xbt3 t3_a VSS VSS VDD VDD trim3 sky130_fd_sc_hd__buf_2
+xbt2 t2_a VSS VSS VDD VDD trim2 sky130_fd_sc_hd__buf_2
+xbt1 t1_a VSS VSS VDD VDD trim1 sky130_fd_sc_hd__buf_2
+xbt0 t0_a VSS VSS VDD VDD trim0 sky130_fd_sc_hd__buf_2
 xbhalf half_a VSS VSS VDD VDD half sky130_fd_sc_hd__buf_2
 xbbusy busy_a VSS VSS VDD VDD busy sky130_fd_sc_hd__buf_2
 xibusy busy VSS VSS VDD VDD busy_n sky130_fd_sc_hd__inv_2
@@ -32,18 +33,18 @@ xbup up_a VSS VSS VDD VDD up sky130_fd_sc_hd__buf_2
 xbseek seek_a VSS VSS VDD VDD seek sky130_fd_sc_hd__buf_2
 xbmr mramp_a VSS VSS VDD VDD measramp sky130_fd_sc_hd__buf_2
 xbdone done_a VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_2
-xot4 t4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
-xot3 t3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
-xot2 t2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
-xot1 t1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
-xot0 t0 VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
+xot4 trim4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
+xot3 trim3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
+xot2 trim2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
+xot1 trim1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
+xot0 trim0 VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
 
 * first integrator: input through its gate, DAC1 subtracts y
-xint1 INP INN d1p d1n nc1p nc1n v1p v1n VCM iota1 t4 t3 t2 t1 t0 half busy busy_n VDD VSS paisa_int
+xint1 INP INN d1p d1n nc1p nc1n v1p v1n VCM iota1 trim4 trim3 trim2 trim1 trim0 half busy busy_n VDD VSS paisa_int
 xdac1 bsd busy_n VREFP VREFN d1n d1p VDD VSS paisa_dac
 
 * second integrator: DAC2 adds y, calibration path through Rcal
-xint2 v1p v1n d2p d2n cp cn v2p v2n VCM iota2 t4 t3 t2 t1 t0 half int2rst VDD VDD VSS paisa_int
+xint2 v1p v1n d2p d2n cp cn v2p v2n VCM iota2 trim4 trim3 trim2 trim1 trim0 half int2rst VDD VDD VSS paisa_int
 xor2 busy_n measramp VSS VSS VDD VDD en2 sky130_fd_sc_hd__or2_1
 xdac2 bsd en2 VREFP VREFN d2p d2n VDD VSS paisa_dac
 xdacc up calen VREFP VREFN cn cp VDD VSS paisa_dac

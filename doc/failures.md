@@ -31,3 +31,31 @@ Each entry is a failure met in simulation while the blocks were built, with its 
 **Co-simulation library misnamed.** With only `.sv` sources, vlnggen writes its library as `.so` and exits 0 even when Verilator fails. The Makefile tests for the library and renames it.
 
 **Cycle count one too high.** The logic testbench read CAL_DONE in the same time step as the clock edge. It now samples 1 ns after each edge.
+
+## Comparator and bias
+
+**Beta multiplier stuck near 0.2 µA at slow.** The pfet_01v8 |Vth| is near 1.1 V at ss and −40 °C, and the start-up device held VP at VN. The mirrors are now pfet_01v8_lvt, the kick device is at L = 4 µm and the release device is LVT.
+
+**V/I pass device out of headroom at slow.** A regular PMOS at W/L = 2 could not carry Vs/RH with the RH node at 1.05 V. The pass device and its mirror are LVT at W = 24 µm, L = 12 µm.
+
+**Comparator with the ratio-α hysteresis too slow.** With L = 1 µm cross-coupled loads the delay at 10 mV overdrive was 23 ns, because the off-side node sat about 0.5 V from its trip and was slewed by about 1 µA. With short loads Δ read 153, 310 and 404 mV at fast, tt and slow, because α depends on λ·Vov and the cross device went into triode. The hysteresis is now a current of 2.03·IHYST that the output steers between the two source nodes of the degenerated pair, and the cross-coupled load runs at α = 0.85, where it adds gain and never latches.
+
+**Tail devices in triode.** MOS tails in triode scaled Δ by 1/(1 + g·RS/2), about −6.5%. The tails are now resistors with a long saturated MOS share.
+
+**Body effect of the pair.** With the pair's bulk at VSS, Δ was scaled by n ≈ 1.1. RH is 22 units and the steered sink ratio 2.03 to bring Δ to 300 mV.
+
+**Steered sink too large.** At W = 130 µm, L = 16 µm it put several pF on IHYST and moved the trip early in the step test. It is kept at W = 65 µm, L = 8 µm.
+
+**V/I loop margin.** With 0.8 pF of compensation the V/I loop had 50°. It now has 1.6 pF.
+
+**Model range.** pfet_01v8_lvt at L = 0.15 µm and at L = 24 µm is outside the model's bins and stops ngspice. The inverter uses a regular PFET and LVT devices stay at L ≤ 12 µm.
+
+**Hysteresis testbench.** Trip points read at the comparator pins were corrupted by kickback, which gave a false 2.4 mV offset. The differential is now read on the source side of the 5 kΩ. A 6 V/µs ramp before each step flipped the output early, because source-node capacitance advances the trip by about 2 mV per V/µs, so the ramps are now 1.6 V/µs.
+
+## Modulator
+
+**Calibration search landed 9% low.** In the first cal run the code came out at 6 and R2C2·Δ/Vs at −8.8%. When the ramp gate opened the calibration path, the DAC floated the far end of Rcal, and that node and the resistor's own capacitance kept charging C2 for about 10 ns, so v2 stopped 35 mV past each trip point and every ramp started low. Both far ends of Rcal are now parked at VCM while the path is stopped, and the same run gives code 10 and +2.1%.
+
+**Transient runs of 16 minutes.** A step argument of 50 ps capped the time step at 50 ps, and one cal run took 16 minutes. A maximum step of 0.5 ns with the KLU solver takes about 7 minutes and gives the same code and residuals within 0.02%.
+
+**Corner parameters in the control block.** `tran 50p {tend}` inside `.control` fails, because the control language does not read `.param` values. The decks use a `.tran` line and `run`.
