@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all schematics netlist cosim logic sim check test signoff clean
+.PHONY: all schematics netlist cosim logic sim review check test signoff clean
 
 all: netlist cosim build/xschem/done
 
@@ -53,11 +53,21 @@ build/cosim/%.vvp: tests/rtl/%.sv rtl/paisa_cal.sv
 # sim: the modulator at tt from power-up through calibration, DC and sine input
 build/sim.toml: signoff/paisa.toml
 	@mkdir -p $(@D)
-	sed 's|^name = .*|name = "paisa_sim"|' $< > $@
+	sed 's|^include = .*|&\nname = "paisa_sim"|' $< > $@
 	printf '\n[[bench]]\nname = "sim"\ndeck = "bench/sim.sp"\npost = "$(PYTHON) python/paisa_sim.py"\nminutes = 40\n' >> $@
 
 sim: all build/sim.toml
 	signoff sim build/sim.toml sim --corner tt
+
+# review: runs for the plan review's findings at tt, each under its own name so that the two runs
+# keep their folders (R3: v2 starts at a rail, R5: +0.4 FS held at the input during calibration)
+build/review_%.toml: signoff/paisa.toml
+	@mkdir -p $(@D)
+	sed 's|^include = .*|&\nname = "review_$*"|' $< > $@
+
+review: all build/review_rail.toml build/review_input.toml
+	signoff sim build/review_rail.toml cal --corner tt --samples 0 --at v2rail=1
+	signoff sim build/review_input.toml cal --corner tt --samples 0 --at xhold=0.4
 
 test: logic
 	$(PYTHON) -m pytest -q tests

@@ -59,3 +59,5 @@ Each entry is a failure met in simulation while the blocks were built, with its 
 **Transient runs of 16 minutes.** A step argument of 50 ps capped the time step at 50 ps, and one cal run took 16 minutes. A maximum step of 0.5 ns with the KLU solver takes about 7 minutes and gives the same code and residuals within 0.02%.
 
 **Corner parameters in the control block.** `tran 50p {tend}` inside `.control` fails, because the control language does not read `.param` values. The decks use a `.tran` line and `run`.
+
+**Trim bits stuck at slow.** At the slow corner every trial bit after the first read 0.44 V and the search returned code 0. ngspice folds case, so the inner net t3 was the port T3, and the pin buffer had its input tied to its output, fighting the buffer from the logic. At tt the logic's buffer won. The inner nets are now named trim4 to trim0, reset_n and meas_in, and no inner net of the modulator shares a port's name.
