@@ -13,20 +13,10 @@ module paisa_cal_reset_tb;
   int passed = 0, failed = 0;
 
   paisa_cal dut (
-      .CLK(clk),
-      .RST_N(rst_n),
-      .BS(bs),
-      .MEAS(meas),
-      .TRIM(trim),
-      .HALF(half),
-      .CAL_BUSY(cal_busy),
-      .INT2_RST(int2_rst),
-      .CAL_RUN(cal_run),
-      .CAL_UP(cal_up),
-      .CAL_SEEK(cal_seek),
-      .MEAS_RAMP(meas_ramp),
-      .CAL_DONE(cal_done)
-  );
+      .CLK(clk), .RST_N(rst_n), .BS(bs), .MEAS(meas), .TRIM(trim), .HALF(half), .CAL_BUSY(cal_busy),
+      .INT2_RST(int2_rst), .CAL_RUN(cal_run), .CAL_UP(cal_up), .CAL_SEEK(cal_seek),
+      .MEAS_RAMP(meas_ramp), .CAL_DONE(cal_done));
+
 
   assign outputs = {cal_done, meas_ramp, cal_seek, cal_up, cal_run, int2_rst, cal_busy, half, trim};
 

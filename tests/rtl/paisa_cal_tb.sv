@@ -23,20 +23,10 @@ module paisa_cal_tb;
   logic half, cal_busy, int2_rst, cal_run, cal_up, cal_seek, meas_ramp, cal_done;
 
   paisa_cal dut (
-      .CLK(clk),
-      .RST_N(rst_n),
-      .BS(bs),
-      .MEAS(meas),
-      .TRIM(trim),
-      .HALF(half),
-      .CAL_BUSY(cal_busy),
-      .INT2_RST(int2_rst),
-      .CAL_RUN(cal_run),
-      .CAL_UP(cal_up),
-      .CAL_SEEK(cal_seek),
-      .MEAS_RAMP(meas_ramp),
-      .CAL_DONE(cal_done)
-  );
+      .CLK(clk), .RST_N(rst_n), .BS(bs), .MEAS(meas), .TRIM(trim), .HALF(half), .CAL_BUSY(cal_busy),
+      .INT2_RST(int2_rst), .CAL_RUN(cal_run), .CAL_UP(cal_up), .CAL_SEEK(cal_seek),
+      .MEAS_RAMP(meas_ramp), .CAL_DONE(cal_done));
+
 
   always #(PERIOD / 2) clk = ~clk;
 
