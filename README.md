@@ -70,7 +70,7 @@ Every figure below comes from the schematic (xschem leaf cells and the SPICE lev
 | Input path HD3 below the tone, −6 dBFS (dB) | ≥ 70 (own row) | 137 | 110 | 175 | met |
 | Model SNDR, toggle agreement, logic bench, flow | specification rows | | | | pending (release 0.3) |
 
-The residual row misses because the cal testbench reads Δ at 302 to 312 mV, 2 to 4% above the hysteresis testbench for the same seed, while the search's own product R2C2·Δ/Vs stays within −0.6 and +3.5%. Its row stands in `signoff/pending` with that figure.
+The residual row misses because the cal testbench reads Δ at 302 to 312 mV, 2 to 4% above the hysteresis testbench for the same seed, while the search's own product R2C2·Δ/Vs stays within −0.6 and +3.5%. Part of the difference is the comparator's input common mode. OTA2's output common mode sits 20 to 37 mV above VCM, and 30 mV more common mode widens Δ by about 1.4% at tt. The row stands in `signoff/pending` with its figure.
 
 `make sim` at tt (schematic) gives CAL_DONE at 3.85 µs with code 10, a DC error of 0.47% FS at +0.4 FS, and a gain of 1.006 for a −6 dBFS tone at 125 kHz. The plot shows the last 3 µs of that tone.
 

@@ -61,3 +61,5 @@ Each entry is a failure met in simulation while the blocks were built, with its 
 **Corner parameters in the control block.** `tran 50p {tend}` inside `.control` fails, because the control language does not read `.param` values. The decks use a `.tran` line and `run`.
 
 **Trim bits stuck at slow.** At the slow corner every trial bit after the first read 0.44 V and the search returned code 0. ngspice folds case, so the inner net t3 was the port T3, and the pin buffer had its input tied to its output, fighting the buffer from the logic. At tt the logic's buffer won. The inner nets are now named trim4 to trim0, reset_n and meas_in, and no inner net of the modulator shares a port's name.
+
+**Residual of R2C2·Vs/Δ above 5%.** The search holds R2C2·Δ/Vs within −0.6 and +3.5%, but the cal testbench reads Δ 2 to 4% above the hysteresis testbench for the same seed, and the residual row reads up to −8.3%. In the loop the trip points do not move with the ramp slope, so the comparator delay is not the cause. OTA2's output common mode sits 20 to 37 mV above VCM, and the hysteresis testbench at a common mode of 0.93 V reads 305.7 mV against 301.4 mV at 0.9 V. The fix, tighter CMFB on the OTA or a comparator that ignores its input common mode, is still open, and the row stands in the pending list.
