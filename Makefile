@@ -59,7 +59,7 @@ build/sim.toml: signoff/paisa.toml
 sim: all build/sim.toml
 	signoff sim build/sim.toml sim --corner tt
 
-# review: runs for the plan review's findings at tt, each under its own name so that the two runs
+# review: runs for the design review's findings at tt, each under its own name so that the two runs
 # keep their folders (R3: v2 starts at a rail, R5: +0.4 FS held at the input during calibration)
 build/review_%.toml: signoff/paisa.toml
 	@mkdir -p $(@D)
