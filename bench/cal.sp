@@ -52,7 +52,7 @@ cbs BS 0 20f
 .control
 set num_threads=1
 save v(CLK) v(RST_N) v(CAL_DONE) v(T4) v(T3) v(T2) v(T1) v(T0) v(VREFP) v(VREFN)
-save v(xdut.v2p) v(xdut.v2n) v(xdut.comp) v(xdut.seek) v(xdut.measramp)
+save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.comp) v(xdut.seek) v(xdut.measramp)
 run
 
 let clk = v(CLK)
@@ -64,13 +64,14 @@ let t2 = v(T2)
 let t1 = v(T1)
 let t0 = v(T0)
 let vs = v(VREFP)-v(VREFN)
+let v1 = v(xdut.v1p)-v(xdut.v1n)
 let v2 = v(xdut.v2p)-v(xdut.v2n)
 let comp = v(xdut.comp)
 let seek = v(xdut.seek)
 let measramp = v(xdut.measramp)
 set wr_singlescale
 set wr_vecnames
-wrdata cal.txt clk rstn caldone t4 t3 t2 t1 t0 vs v2 comp seek measramp
+wrdata cal.txt clk rstn caldone t4 t3 t2 t1 t0 vs v1 v2 comp seek measramp
 quit 0
 .endc
 .end

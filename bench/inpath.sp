@@ -32,7 +32,7 @@ vsensen sn xn 0
 * DAC gates are on.
 rdp vcm dp 400
 rdn vcm dn 400
-xint1 xp xn dp dn vcm vcm v1p v1n vcm ibias1 0 0 0 0 0 0 vdd vdd vdd 0 paisa_int
+xint1 xp xn dp dn s1p s1n v1p v1n v1p v1n vcm ibias1 0 0 0 0 0 0 vdd vdd vdd 0 paisa_int
 
 .options method=gear
 .tran 10n {3/ftone}

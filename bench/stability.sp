@@ -1,6 +1,13 @@
 * PAISA integrator loop stability
 .include spice/paisa_int.spice
 
+* Where the configuration draws only the integrator's core, the bias block, the comparator and the
+* DAC come from their schematic netlists; where they are cells of the configuration, signoff
+* supplies them.
+.include $ROOT/build/netlist/paisa_bias.spice
+.include $ROOT/build/netlist/paisa_comp.spice
+.include $ROOT/build/netlist/paisa_dac.spice
+
 * supplies, reference through 50 Ohm, bias
 * VREFP carries the V/I loop's injection, which stays off while the OTA loops are measured.
 vdd vdd 0 {vdd}
@@ -30,11 +37,24 @@ rdn1 vcm dn1 400
 rdp2 vcm dp2 400
 rdn2 vcm dn2 400
 
-* first integrator, loaded by the second
-xint1 xp xn dp1 dn1 vcm vcm v1p v1n vcm ibias1 t4 t3 t2 t1 t0 half rst sw vdd 0 paisa_int
+* first integrator, loaded by the second, with a probe pair between its output stage and its
+* feedback node; a 0 V source carries the voltage injection and a 0 A source the current injection
+xint1 xp xn dp1 dn1 s1p s1n o1p o1n v1p v1n vcm ibias1 t4 t3 t2 t1 t0 half rst sw vdd 0 paisa_int
+vprobep1 v1p o1p dc 0 ac 0
+vproben1 v1n o1n dc 0 ac 0
+iprobep1 0 o1p dc 0 ac 0
+iproben1 0 o1n dc 0 ac 0
 
 * second integrator, loaded by the comparator, which drives the sampler and the ramp gate
-xint2 v1p v1n dp2 dn2 vcm vcm v2p v2n vcm ibias2 t4 t3 t2 t1 t0 half rst sw vdd 0 paisa_int
+xint2 v1p v1n dp2 dn2 s2p s2n o2p o2n v2p v2n vcm ibias2 t4 t3 t2 t1 t0 half rst sw vdd 0 paisa_int
+vprobep2 v2p o2p dc 0 ac 0
+vproben2 v2n o2n dc 0 ac 0
+iprobep2 0 o2p dc 0 ac 0
+iproben2 0 o2n dc 0 ac 0
+
+* the calibration path as it hangs on the second integrator while running: parks off, DAC floated
+xcal cp2 cn2 s2p s2n 0 vdd vcm vdd 0 paisa_calpath
+xdacc 0 0 vrefp vrefn cn2 cp2 vdd 0 paisa_dac
 xcomp v2p v2n comp icomp ihyst vdd 0 paisa_comp
 xff clk comp 0 0 vdd vdd q qn sky130_fd_sc_hd__dfxbp_1
 xgate comp vdd 0 0 vdd vdd toward sky130_fd_sc_hd__xor2_1
@@ -51,21 +71,15 @@ set ugbw2 = 1e15
 set cmpm1 = 1000
 set cmpm2 = 1000
 
-* tail headroom of OTA1 at the operating point
+* operating point: both output common modes
 op
-let headroom = -1e6
-let vds0 = @m.xint1.xota.xm0.msky130_fd_pr__nfet_01v8[vds]
-let vdsat0 = @m.xint1.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat]
-let headroom = (vds0 - vdsat0)*1000
-let iota = @m.xint1.xota.xm0.msky130_fd_pr__nfet_01v8[id]
+let cm1 = 1000*abs((v(v1p) + v(v1n))/2 - v(vcm))
+let cm2 = 1000*abs((v(v2p) + v(v2n))/2 - v(vcm))
 let vsupply = v(vdd)
-set headroom = $&headroom
+set cm1 = $&cm1
+set cm2 = $&cm2
 set vsupply = $&vsupply
-if headroom < -1e5
-  echo "error: no operating point for the tail device"
-  set fail = 1
-end
-echo "info: v1 $&v(v1p) $&v(v1n), v2 $&v(v2p) $&v(v2n), OTA1 tail $&iota A"
+echo "info: v1 $&v(v1p) $&v(v1n), v2 $&v(v2p) $&v(v2n)"
 
 * Tian's method on the probe pair at each OTA's output. Each loop takes a voltage and a
 * current injection, in antiphase for the differential loop and in phase for the common mode.
@@ -82,46 +96,42 @@ foreach code 0 31
   alter vhalf dc = $level
   foreach stage 1 2
     set ota = xint1
-    set outp = v1p
-    set outn = v1n
     if $stage = 2
       set ota = xint2
-      set outp = v2p
-      set outn = v2n
     end
     foreach phase 180 0
 
       * voltage injection
-      alter @v.{$ota}.xota.vprobep[acmag] = 1
-      alter @v.{$ota}.xota.vproben[acmag] = 1
-      alter @v.{$ota}.xota.vproben[acphase] = $phase
+      alter @vprobep{$stage}[acmag] = 1
+      alter @vproben{$stage}[acmag] = 1
+      alter @vproben{$stage}[acphase] = $phase
       ac dec 40 10 3e9
       set vplot = $curplot
       if $phase = 180
-        let tv = -(v({$ota}.xota.op) - v({$ota}.xota.on))/(v($outp) - v($outn))
-        let aol = mag((v({$ota}.xota.op) - v({$ota}.xota.on))/(v({$ota}.sp) - v({$ota}.sn)))
+        let tv = -(v(o{$stage}p) - v(o{$stage}n))/(v(v{$stage}p) - v(v{$stage}n))
+        let aol = mag((v(o{$stage}p) - v(o{$stage}n))/(v(s{$stage}p) - v(s{$stage}n)))
       else
-        let tv = -(v({$ota}.xota.op) + v({$ota}.xota.on))/(v($outp) + v($outn))
+        let tv = -(v(o{$stage}p) + v(o{$stage}n))/(v(v{$stage}p) + v(v{$stage}n))
         let aol = mag(tv)
       end
       let aoldb = db(aol[0])
-      alter @v.{$ota}.xota.vprobep[acmag] = 0
-      alter @v.{$ota}.xota.vproben[acmag] = 0
-      alter @v.{$ota}.xota.vproben[acphase] = 0
+      alter @vprobep{$stage}[acmag] = 0
+      alter @vproben{$stage}[acmag] = 0
+      alter @vproben{$stage}[acphase] = 0
 
       * current injection
-      alter @i.{$ota}.xota.iprobep[acmag] = 1
-      alter @i.{$ota}.xota.iproben[acmag] = 1
-      alter @i.{$ota}.xota.iproben[acphase] = $phase
+      alter @iprobep{$stage}[acmag] = 1
+      alter @iproben{$stage}[acmag] = 1
+      alter @iproben{$stage}[acphase] = $phase
       ac dec 40 10 3e9
       if $phase = 180
-        let ib = -(i(v.{$ota}.xota.vprobep) - i(v.{$ota}.xota.vproben))
+        let ib = -(i(vprobep{$stage}) - i(vproben{$stage}))
       else
-        let ib = -(i(v.{$ota}.xota.vprobep) + i(v.{$ota}.xota.vproben))
+        let ib = -(i(vprobep{$stage}) + i(vproben{$stage}))
       end
-      alter @i.{$ota}.xota.iprobep[acmag] = 0
-      alter @i.{$ota}.xota.iproben[acmag] = 0
-      alter @i.{$ota}.xota.iproben[acphase] = 0
+      alter @iprobep{$stage}[acmag] = 0
+      alter @iproben{$stage}[acmag] = 0
+      alter @iproben{$stage}[acphase] = 0
 
       * loop gain, unity crossing and margin
       * The first downward crossing gives the bandwidth; the margin is the worst over all of them.
@@ -226,7 +236,8 @@ if $fail = 0
   echo "ota2_ugbw_mhz = $ugbw2"
   echo "cmfb1_pm_deg = $cmpm1"
   echo "cmfb2_pm_deg = $cmpm2"
-  echo "tail_headroom_mv = $headroom"
+  echo "cm1_offset_mv = $cm1"
+  echo "cm2_offset_mv = $cm2"
   echo "vi_pm_deg = $vipm"
 else
   echo "error: a loop measurement failed, no figures printed"

@@ -167,11 +167,43 @@ def slope_before(time, value, at, span):
     return float(np.polyfit(time[mask], value[mask], 1)[0])
 
 
+def settled_edges(time, value, threshold, rising, band=0.5):
+    """Mid-level crossings of a logic output that goes on from one rail region to the other.
+
+    The comparator's output can hover at the mid level for a nanosecond while its steered current
+    settles, and cross it several times. An edge counts once, at its first crossing, and only if
+    the output leaves the band about the threshold (a share of the threshold each side) on the far side.
+    """
+    low, high = threshold * (1 - band), threshold * (1 + band)
+    edges = []
+    state = None
+    for at in np.sort(np.concatenate((crossings(time, value, threshold, True),
+                                      crossings(time, value, threshold, False)))):
+        after = value[time > at]
+        beyond = np.nonzero((after > high) | (after < low))[0]
+        if len(beyond) == 0:
+            break
+        settled_high = after[beyond[0]] > high
+        if settled_high != state:
+            if settled_high == rising:
+                edges.append(at)
+            state = settled_high
+    return np.array(edges)
+
+
+def chatter_count(time, value, threshold, start, spacing=3e-9):
+    """Mid-level crossings after a time that follow the previous crossing within the spacing."""
+    edges = np.sort(np.concatenate((crossings(time, value, threshold, True),
+                                    crossings(time, value, threshold, False))))
+    edges = edges[edges > start]
+    return int(np.count_nonzero(np.diff(edges) < spacing))
+
+
 def trip_points(time, v2, comparator, threshold, start, stop, gate=None, span=20e-9):
     """Comparator edges in a time range (and where a gate is high), with v2 and its slope there."""
     points = []
     for rising in (True, False):
-        for at in crossings(time, comparator, threshold, rising):
+        for at in settled_edges(time, comparator, threshold, rising):
             if start <= at <= stop and (gate is None or sample(time, gate, at) > threshold):
                 points.append((rising, float(sample(time, v2, at)), slope_before(time, v2, at, span)))
     return points
@@ -220,6 +252,14 @@ def first_crossing(time, value, level, rising, after=-np.inf, what="signal"):
     return found[0]
 
 
+def hold_drift(time, value, start, stop):
+    """Largest departure of a held signal from its value at the start of a window, in mV."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few points in the hold window")
+    return 1e3 * float(np.max(np.abs(value[inside] - sample(time, value, start))))
+
+
 def cal_figures(table, threshold):
     """Calibration cycles, code and residuals, from the cal testbench's vectors."""
     time, clock, v2, comparator, reset, done, seek, ramp, reference = need(
@@ -237,8 +277,12 @@ def cal_figures(table, threshold):
     seek_trips = trip_points(time, v2, comparator, threshold, release, ramp_start, gate=seek)
     dac_trips = trip_points(time, v2, comparator, threshold, ramp_start + 2 * period, time[-1])
 
-    figures = {"cycles": cycles, "code": code}
+    figures = {"cycles": cycles, "code": code, "comp_chatter": chatter_count(time, comparator, threshold, release)}
     figures.update(residual_figures(seek_trips, dac_trips, float(np.mean(reference[time > ramp_start]))))
+
+    # v1 must stay at OTA1's offset while DAC2 ramps, or the DAC2 slope and so R2C2 read wrong
+    (v1,) = need(table, "v1")
+    figures["v1_drift_mv"] = hold_drift(time, v1, ramp_start, time[-1])
     return figures
 
 

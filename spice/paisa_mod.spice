@@ -40,11 +40,17 @@ xot1 trim1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
 xot0 trim0 VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
 
 * first integrator: input through its gate, DAC1 subtracts y
-xint1 INP INN d1p d1n nc1p nc1n v1p v1n VCM iota1 trim4 trim3 trim2 trim1 trim0 half busy busy_n VDD VSS paisa_int
+xint1 INP INN d1p d1n s1p s1n v1p v1n v1p v1n VCM iota1 trim4 trim3 trim2 trim1 trim0 half busy busy_n VDD VSS paisa_int
 xdac1 bsd busy_n VREFP VREFN d1n d1p VDD VSS paisa_dac
 
 * second integrator: DAC2 adds y, calibration path through Rcal
-xint2 v1p v1n d2p d2n cp cn v2p v2n VCM iota2 trim4 trim3 trim2 trim1 trim0 half int2rst VDD VDD VSS paisa_int
+xint2 v1p v1n d2p d2n s2p s2n v2p v2n v2p v2n VCM iota2 trim4 trim3 trim2 trim1 trim0 half int2rst VDD VDD VSS paisa_int
+
+* calibration path of the second integrator, parked at VCM while its ramp is stopped
+* A floating far end of Rcal kept charging C2 for about 10 ns after the gate opened, 35 mV past the
+* trip point, so both far ends are parked at VCM while the path is stopped.
+xcal cp cn s2p s2n park park_n VCM VDD VSS paisa_calpath
+
 xor2 busy_n measramp VSS VSS VDD VDD en2 sky130_fd_sc_hd__or2_1
 xdac2 bsd en2 VREFP VREFN d2p d2n VDD VSS paisa_dac
 xdacc up calen VREFP VREFN cn cp VDD VSS paisa_dac
@@ -54,15 +60,9 @@ xiseek seek VSS VSS VDD VDD seek_n sky130_fd_sc_hd__inv_1
 xxor up comp VSS VSS VDD VDD toward sky130_fd_sc_hd__xor2_1
 xgate toward seek_n run VSS VSS VDD VDD calen sky130_fd_sc_hd__o21a_1
 
-* calibration path parked at VCM while its ramp is stopped
-* A floating far end of Rcal kept charging C2 through the resistor's own capacitance for about 10 ns
-* after the gate opened, 35 mV past the trip point. Parked at VCM, the current stops within the gate delay.
+* park control: parked while calibration runs and the ramp gate is off
 xpark calen busy_n VSS VSS VDD VDD park sky130_fd_sc_hd__nor2_1
 xipark park VSS VSS VDD VDD park_n sky130_fd_sc_hd__inv_1
-xpkpn cp park VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xpkpp cp park_n VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xpknn cn park VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xpknp cn park_n VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * comparator and sampler
 xcomp v2p v2n comp icomp ihyst VDD VSS paisa_comp
@@ -82,6 +82,4 @@ cwbsd bsd VSS 15f
 cwclk clkb VSS 10f
 cwcomp comp VSS 5f
 cwcal calen VSS 5f
-cwcp cp VSS 5f
-cwcn cn VSS 5f
 .ends paisa_mod

@@ -218,3 +218,50 @@ def test_command_fails_clearly(tmp_path):
     assert result.returncode == 1
     assert "no such file" in result.stderr
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hold_drift_known_ramp(sign):
+    time = np.linspace(0, 1e-6, 1001)
+    held = 2e-3 + sign * 4e-3 * np.clip((time - 0.5e-6) / 0.25e-6, 0, 1)
+    assert measure.hold_drift(time, held, 0.2e-6, 1e-6) == pytest.approx(4.0, rel=1e-3)
+    assert measure.hold_drift(time, held, 0.2e-6, 0.6e-6) == pytest.approx(1.6, rel=1e-3)
+
+
+def test_hold_drift_empty_window():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_drift(time, np.zeros(11), 2e-6, 3e-6)
+
+
+def hovering_output():
+    """Logic output that rises at 10 ns, hovers about the mid level until 12 ns, falls at 30 ns."""
+    time = np.linspace(0, 40e-9, 4001)
+    out = np.zeros_like(time)
+    hover = (time >= 10e-9) & (time < 12e-9)
+    out[hover] = VDD / 2 + 0.05 * np.sin(2 * np.pi * (time[hover] - 10e-9) / 0.5e-9)
+    out[(time >= 12e-9) & (time < 30e-9)] = VDD
+    return time, out
+
+
+@pytest.mark.parametrize("rising, expected", [(True, [10e-9]), (False, [30e-9])])
+def test_settled_edges_count_a_hovering_edge_once(rising, expected):
+    time, out = hovering_output()
+    edges = measure.settled_edges(time, out, VDD / 2, rising)
+    assert len(edges) == len(expected)
+    assert edges == pytest.approx(expected, abs=0.02e-9)
+
+
+def test_settled_edges_ignore_a_glitch_that_returns():
+    time = np.linspace(0, 40e-9, 4001)
+    out = np.where((time > 10e-9) & (time < 10.2e-9), 0.6 * VDD, 0.0)
+    assert len(measure.settled_edges(time, out, VDD / 2, True)) == 0
+
+
+def test_chatter_counts_close_crossings_only():
+    time, out = hovering_output()
+    # the hover crosses the mid level every 0.25 ns from 10 to 12 ns (nine times), and the fall
+    # comes 18 ns after the last of them
+    assert measure.chatter_count(time, out, VDD / 2, 0) == 8
+    assert measure.chatter_count(time, out, VDD / 2, 20e-9) == 0
+    assert measure.chatter_count(time, out, VDD / 2, 0, spacing=0.1e-9) == 0

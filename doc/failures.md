@@ -10,6 +10,10 @@ Each entry is a failure met in simulation while the blocks were built, with its 
 
 **Common-mode latch with the reset gate closed.** At slow the operating point had both outputs at 0.07 V with the input pair cut off. A 10 µA sink on each first-stage output, with the CMFB currents rebalanced, removed it, and a supply-ramp start-up settles at every corner.
 
+**Output common mode 30 to 60 mV above VCM.** The CMFB tail M11 sat at 0.21 V at tt, close to triode, and gave 10% less than its mirror ratio, while the degenerated CMFB pair had only about 0.4 mS to correct the imbalance. OTA2's output sat 30 mV above VCM at tt and 60 mV at fast. A wider CMFB pair (24/0.5 µm), less degeneration (1.19 kΩ) and a CMFB tail sized for the current that the loads need bring it to 10, 16 and 16 mV at tt, slow and fast on the schematic. The rest is the load mirror's Vds mismatch (M3 against the M13 diode) at fast, and M11 still sits near triode at slow.
+
+**Extraction cut OTA1's loop.** The first extracted core reached 53.7 MHz at slow against the 60 MHz row and 57.9° at fast, with about 230 fF of wiring on each summing node and output. The tail now carries 100 µA and the second stage 160 µA per side (devices scaled, current densities kept), and the extracted loop reached 68 MHz at slow and 63° at fast. The trim's shields later took it to 63.6 MHz (see below).
+
 **Offset of the first cut.** σ(Vos) was 3.7 mV with a 30/0.5 µm pair and loads at L = 1 µm. The pair is now 80/1 µm and the loads are at L = 1.5 µm, for 1.21 mV at tt.
 
 **CMFB phase margin of 29 to 44°.** Longer loads put a low pole on the CMFB gate node. A 1:1 mirror from a 50 µA CMFB diode and about 1.5 kΩ of pair degeneration give 54° at fast.
@@ -17,6 +21,26 @@ Each entry is a failure met in simulation while the blocks were built, with its 
 **Nulling resistor.** At 1.36 kΩ the fast margin was 58.6°, and at 2.5 kΩ or more the zero sat near crossover and the crossover jumped to 200 MHz. 1.84 kΩ behaves smoothly over the corners.
 
 **Loop-gain testbench.** ngspice `meas` lines were printed in the `name = value` form and read as figures. The crossing search is now a vector loop and nothing else prints in that form.
+
+## Trim array and layout
+
+**Trim range short of the RC crossings.** With the fixed part at 0.6·C0 the search pinned at code 0 with res and cap high at 85 °C, and reached code 30 with both low at −40 °C. The RC product spans about 2.1 to 1 over the crossings, more than the 2.07 to 1 of codes 2 to 29. The trim is now 19 fixed and 31 binary units of 38.4 fF per side (4.23 µm squares), so codes 0 to 31 cover 19 to 50 units, about ±45% about the centre.
+
+**Two supplies shorted in the trim switches.** The metal2 straps from the NMOS ring to VSS and from the PMOS ring to VDD ran at the same x and crossed. The VDD strap now leaves from the ring's far end.
+
+**Open trim switches coupled to OUTP.** The first extraction put 47 fF between OUTP and the T4 switch node, because switch-node tracks ran beside the fixed units' track and the output buses. Grounded tracks and buses now sit between them, and the coupling is 13 fF.
+
+**Summing nodes coupled through the straps.** Full-height metal5 straps coupled SP to SN by 20 fF. Metal4 links each column's top plates, with metal5 only over the dummy row, and SP to SN is now 12 fF.
+
+**Uneven trim steps.** An open bit's switch node coupled to its neighbours through unshielded adjacent buses, through switch risers 0.24 to 0.44 µm from the output riser, and through bottom plates 1.17 µm from the next row, so the extracted steps ran from 0.87 to 1.17 of the mean. Grounded buses around each bit's pair, split risers with a grounded riser between and a 6.5 µm row pitch bring every step within ±5%.
+
+**Shields load the summing node.** Every fF of ground on a switch node reaches the summing node through the open units. A metal2 ground sheet under every plate cost 4.5 MHz of OTA1's loop at slow for almost no gain in the steps and was removed. The bus shields that stayed cost the same 4.5 MHz, which leaves the extracted loop at 63.6 MHz at slow.
+
+**Grounded metal3 between plates fails DRC.** The MIM rule capm.11 needs 1.34 µm from the cap to any unrelated metal3, so no grounded line fits in the 1.2 µm gaps between plates.
+
+**A failed layout script left the old GDS.** When the Magic script stopped on a Tcl error, Magic exited 0 and the previous GDS stayed, so an old extraction was simulated. The layout rule deletes the GDS first and fails on an error in Magic's log.
+
+**Netlisting the core.** xschem does not search the project's folder for symbols, and with a missing symbol it exits 0 and writes "IS MISSING" into the netlist. The netlist rule adds the folder to the library path and fails on that text.
 
 ## DAC and calibration logic
 
@@ -34,6 +58,8 @@ Each entry is a failure met in simulation while the blocks were built, with its 
 
 ## Comparator and bias
 
+The release 0.1 comparator steered 2.03·IHYST between the source nodes of a degenerated pair. Its entries below, from the ratio-α hysteresis to the steered sink, are kept as they were met; release 0.2 replaced that comparator with input resistors that carry the steered current.
+
 **Beta multiplier stuck near 0.2 µA at slow.** The pfet_01v8 |Vth| is near 1.1 V at ss and −40 °C, and the start-up device held VP at VN. The mirrors are now pfet_01v8_lvt, the kick device is at L = 4 µm and the release device is LVT.
 
 **V/I pass device out of headroom at slow.** A regular PMOS at W/L = 2 could not carry Vs/RH with the RH node at 1.05 V. The pass device and its mirror are LVT at W = 24 µm, L = 12 µm.
@@ -50,7 +76,21 @@ Each entry is a failure met in simulation while the blocks were built, with its 
 
 **Model range.** pfet_01v8_lvt at L = 0.15 µm and at L = 24 µm is outside the model's bins and stops ngspice. The inverter uses a regular PFET and LVT devices stay at L ≤ 12 µm.
 
-**Hysteresis testbench.** Trip points read at the comparator pins were corrupted by kickback, which gave a false 2.4 mV offset. The differential is now read on the source side of the 5 kΩ. A 6 V/µs ramp before each step flipped the output early, because source-node capacitance advances the trip by about 2 mV per V/µs, so the ramps are now 1.6 V/µs.
+**Δ carried a transistor factor.** In the loop the release 0.1 comparator read Δ 2 to 4% wide, because its width carried the pair's body-effect factor and moved 1.4% for 30 mV of input common mode. The steered current now flows through equal input resistors Rin, and IHYST = Vs/RH with RH = 4·Rin of the same unit, so Δ = 2·IHYST·Rin = Vs/2. Over 20 seeds at every corner and crossing Δ stays within 297.3 and 301.7 mV in the hysteresis testbench, and moves at most 0.22% for 50 mV of common mode.
+
+**V/I loop oscillated with a large amplifier pair.** A 32/8 µm pair put about 2 pF on the 68 kΩ RH node, and the loop oscillated at −3° of margin with IHYST swinging 15%. The pair is now 16/4 µm and the compensation cap 48 µm square, which gives 68°.
+
+**V/I offset set the spread of Δ.** The release 0.1 amplifier (pair 4/1, loads 2/1) gave σ = 4 mV of offset, 0.66% of Vs. Pair 16/4 and loads 4/4, sized so that the loads' Vgs matches the pass device's, give σ = 0.9 mV.
+
+**IHYST copy off by its drain voltage.** At L = 12 µm the copy read −0.6% for 70 mV of Vds difference from the pass device. A cascode gated from VREFN pushed the copy out of headroom at slow (Δ −3.3%). A replica fed from VREFP now biases the cascode, which holds the two drains within 25 mV.
+
+**Copy mismatch does not fall with width.** The PMOS copy's spread stayed near 0.4% from W = 12 to 48 µm, because at a fixed current it goes as 1/L and LVT stops at L = 12 µm. IHYST was doubled to 17.5 µA and is steered directly, with no NMOS mirror, which gives σ(Δ) = 0.23% at tt.
+
+**Steering handover asymmetric.** With the steering switches gated by OUT and OUTB, the lower trip folded 1.3 mV early (Δ −0.4%). Both are now gated from OUTB and OUTD, one and two inverters after OUT.
+
+**Delay over 2 ns at slow.** Rin with the preamp's gate capacitance adds about 0.3 ns, and the slowest seed read 2.02 ns with a 6·IBIAS tail. An 8·IBIAS tail and a larger output stage give 1.74 ns.
+
+**Hysteresis testbench.** Trip points read at the comparator pins were corrupted by kickback, which gave a false 2.4 mV offset. The differential was then read on the source side of a 5 kΩ source. With the new comparator the source is 200 Ω and 0.5 pF, like OTA2's closed-loop output, and the pins jump when the steered current moves, so each trip is read on the pins at the moment they start to jump, on 40 µs ramps.
 
 ## Modulator
 
@@ -61,5 +101,9 @@ Each entry is a failure met in simulation while the blocks were built, with its 
 **Corner parameters in the control block.** `tran 50p {tend}` inside `.control` fails, because the control language does not read `.param` values. The decks use a `.tran` line and `run`.
 
 **Trim bits stuck at slow.** At the slow corner every trial bit after the first read 0.44 V and the search returned code 0. ngspice folds case, so the inner net t3 was the port T3, and the pin buffer had its input tied to its output, fighting the buffer from the logic. At tt the logic's buffer won. The inner nets are now named trim4 to trim0, reset_n and meas_in, and no inner net of the modulator shares a port's name.
+
+**Rcal's own charge kept charging C2.** Parked at VCM, the far ends of Rcal still let the charge on the poly's capacitance to substrate, about 8 fC per side, drain into C2 after each stop: v2 went on by 7.9 to 20.9 mV over the codes at tt, 2.6 to 7% of Δ, which no fixed Rcal ratio absorbs. A 24 fF MIM cap from each far end to its summing node takes the charge back at the park, and the parallel branch of Rcal, which hung 81 fF of poly on the summing nodes, is gone.
+
+**Comparator output edges counted twice.** The comparator's output can hover near the mid level for a nanosecond or more while the steered current moves, and the cal measurement took each mid-level crossing as a trip. It now counts an edge once, at its first crossing, and only when the output goes on to the far rail region.
 
 **Residual of R2C2·Vs/Δ above 5%.** The search holds R2C2·Δ/Vs within −0.6 and +3.5%, but the cal testbench reads Δ 2 to 4% above the hysteresis testbench for the same seed, and the residual row reads up to −8.3%. In the loop the trip points do not move with the ramp slope, so the comparator delay is not the cause. OTA2's output common mode sits 20 to 37 mV above VCM, and the hysteresis testbench at a common mode of 0.93 V reads 305.7 mV against 301.4 mV at 0.9 V. The fix, tighter CMFB on the OTA or a comparator that ignores its input common mode, is still open, and the row stands in the pending list.
