@@ -207,3 +207,35 @@ A reader who had no part in them read the calibration path (C2) and the drawn co
      - layout script and its plot
 
 Found sound by the same reading: the park and the ramp gate overlap by 70 to 100 ps and never leave the path undriven, the park gates' charge injection moves v2 by 0.015 mV, every state of the logic parks or floats the path as it should, MEAS keeps C1 shorted while DAC2 ramps (v1 held within 0.05 mV), and the core's matched devices, resistor row and trim array are common-centroid with guard rings around each island.
+
+Review of the comparator
+------------------------
+
+A second reader who had no part in it read the new comparator, its bias and the hysteresis testbench, drove the testbench's circuit with triangles of 0.05 to 5 V/µs and with the schematic second integrator in place of the ideal source, and read the cal runs at tt and at both RC-extreme crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - K1
+     - When the output switches, the gates of the steering switches couple into the preamp's inputs behind Rin, and 0.24 ns after OUT crosses mid-rail their difference swings 57 mV against the decision (rc_high_hot, 5 V/µs). OUT crossed mid-rail 3 to 5 times per trip, each crossing re-opened the calibration ramp gate, and the cal measurement read Δ = 139.5 mV at rc_high_hot.
+     - serious
+     - Half-size dummy switches on each preamp input, gated by the opposite phase, take the gate charge back. Every trip now gives one crossing at every corner and crossing, also after the 10 mV steps, and the delay is read at the last crossing.
+     - hyst prints ``chatter_max`` (crossings per trip window); cal prints ``comp_chatter``, crossings within 3 ns of another after reset release, with its own row at zero
+   * - K2
+     - Each trip moves the 17.5 µA of steered current from one OTA2 output to the other. v2 jumps 14.4 mV, and the integrator's state then trails by 2.8 mV each half period, +0.9% of Δ at tt and +2.1% at rc_high_hot. The testbench's ideal source has no memory and cannot show it.
+     - serious
+     - Not fixed. Steering each side's own half of IHYST between the two ends of its own Rin keeps OTA2's output currents constant, but it needs about 100 mV more headroom at the IHYST node, which a cascoded V/I in the bias block must free. The item stands in the pending list.
+     - a hysteresis testbench driven by the second integrator (pending); cal's residual at every corner and crossing
+   * - K3
+     - The IHYST cascode left saturation at the trips at fast (−28 to −3 mV over 20 seeds) and at fast_hot_low_supply.
+     - minor
+     - The cascode and its replica are wider and shorter (96/0.5 and 12/0.5 µm), and the margin is read at all three common modes. The worst fast seed still reads −15.7 mV. Δ and its common-mode row hold there, and the item stands in the pending list.
+     - hyst prints ``cascode_headroom_mv``
+
+Found sound by the same reading: Δ is a ratio of one resistor unit's counts times Vs, with no factor sized for a transistor; 20 seeds at every corner and crossing stay within −0.9 and +0.6% of 300 mV; reading the trips on the pins removes the source resistance as designed; the delay stays within 1.2 and 1.9 ns; the tail keeps at least 93 mV at the slow corners; and once IHYST is up the comparator holds either state at v2 = 0.

@@ -21,15 +21,23 @@ FIGURES = {
 
 
 def read_figures(folder):
-    """Figures printed by `signoff sim` as 'BENCH CORNER: name=value, ...', by (bench, corner)."""
+    """Figures that each run printed as 'name = value', by (bench, corner).
+
+    A run's folder is FOLDER/BENCH_CORNER/spec/BENCH/CORNER, with the deck's run.log and, for a
+    bench with a post script, its post.log.
+    """
     found = {}
-    for path in glob.glob(os.path.join(folder, "*.log")):
-        for line in open(path):
-            match = re.match(r"(\w+) (\w+): (.*)$", line.strip())
-            if not match or "=" not in match.group(3):
-                continue
-            pairs = dict(pair.split("=", 1) for pair in match.group(3).split(", ") if "=" in pair)
-            found[(match.group(1), match.group(2))] = pairs
+    for run in glob.glob(os.path.join(folder, "*", "spec", "*", "*")):
+        bench, corner = run.split(os.sep)[-2:]
+        figures = {}
+        for name in ("run.log", "post.log"):
+            path = os.path.join(run, name)
+            if os.path.isfile(path):
+                for line in open(path):
+                    match = re.match(r"^(\w+) = (-?[\d.]+(?:[eE][-+]?\d+)?)\s*$", line)
+                    if match:
+                        figures[match.group(1)] = match.group(2)
+        found[(bench, corner)] = figures
     return found
 
 

@@ -90,6 +90,12 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **Delay over 2 ns at slow.** Rin with the preamp's gate capacitance adds about 0.3 ns, and the slowest seed read 2.02 ns with a 6·IBIAS tail. An 8·IBIAS tail and a larger output stage give 1.74 ns.
 
+**Output chatter from the steering switches' gate charge.** Each OUTB and OUTD edge pushed channel and overlap charge into the preamp's inputs, which sit behind 8.5 kΩ, against the decision and before the steered current had built, so OUT crossed mid-rail 3 to 5 times per trip. Half-size dummies on each input, gated by the opposite phase, take the charge back, and every trip gives one crossing. Doubling the steering switches to lower the IHYST node brought the chatter back, because the dummies then no longer cancelled, so the switches stay at 4/0.35 µm.
+
+**Steered current moves OTA2's state.** The 17.5 µA moves from one OTA2 output to the other at each trip, v2 jumps about 14 mV, and the integrator's state trails by 2.8 mV each half period. Splitting IHYST into two halves, each steered between the two ends of its own Rin, keeps OTA2's currents constant, but the split pair needs about 100 mV more than the IHYST node has, because the cascode's gate sits at the V/I's node near VREFP. This is still open.
+
+**IHYST cascode out of saturation at fast.** Read at all three common modes, the cascode's margin at the trips was −44 mV at fast. At 96/0.5 µm, with its replica at the same density, the worst fast seed reads −15.7 mV, and Δ is unchanged.
+
 **Hysteresis testbench.** Trip points read at the comparator pins were corrupted by kickback, which gave a false 2.4 mV offset. The differential was then read on the source side of a 5 kΩ source. With the new comparator the source is 200 Ω and 0.5 pF, like OTA2's closed-loop output, and the pins jump when the steered current moves, so each trip is read on the pins at the moment they start to jump, on 40 µs ramps.
 
 ## Modulator
@@ -106,4 +112,6 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **Comparator output edges counted twice.** The comparator's output can hover near the mid level for a nanosecond or more while the steered current moves, and the cal measurement took each mid-level crossing as a trip. It now counts an edge once, at its first crossing, and only when the output goes on to the far rail region.
 
-**Residual of R2C2·Vs/Δ above 5%.** The search holds R2C2·Δ/Vs within −0.6 and +3.5%, but the cal testbench reads Δ 2 to 4% above the hysteresis testbench for the same seed, and the residual row reads up to −8.3%. In the loop the trip points do not move with the ramp slope, so the comparator delay is not the cause. OTA2's output common mode sits 20 to 37 mV above VCM, and the hysteresis testbench at a common mode of 0.93 V reads 305.7 mV against 301.4 mV at 0.9 V. The fix, tighter CMFB on the OTA or a comparator that ignores its input common mode, is still open, and the row stands in the pending list.
+**Residual of R2C2·Vs/Δ above 5%.** The search holds R2C2·Δ/Vs within −0.6 and +3.5%, but the cal testbench reads Δ 2 to 4% above the hysteresis testbench for the same seed, and the residual row reads up to −8.3%. In the loop the trip points do not move with the ramp slope, so the comparator delay is not the cause. OTA2's output common mode sits 20 to 37 mV above VCM, and the hysteresis testbench at a common mode of 0.93 V reads 305.7 mV against 301.4 mV at 0.9 V. That was attempt 1 of the residual row.
+
+**Residual above 5% at one seed, attempt 2.** With Δ a resistor ratio, Rcal centred and its charge cancelled, and the trim widened, 14 of 15 cal runs at tt, slow and fast read the residual within 0.21 and 4.1%. Slow seed 5 reads 9.8%: in its first seek after reset release the comparator fell at v2 = −100 mV instead of about −157 mV, which pulls the zero-slope Δ to 278.7 mV, and the search's own R2C2·Δ/Vs landed at −4.8%. The cause of that early trip is not found. IHYST settles within 1% only about 2.1 µs after VDD at slow, close to the reset release, and the steered current also moves OTA2's state at each trip. The row stands in the pending list with both attempts.
