@@ -115,12 +115,12 @@ The netlists, testbenches and run folders of release 0.1 were read, and its cal 
    * - F1
      - res_high_po's resistance rises with temperature, so the RC product is largest with res and cap high at 85 °C and smallest with both low at −40 °C. There the search pinned at code 0 and reached code 26, and at ff, 1.7 V, 85 °C the residual read −7.5%. With the trim recentred but still at ±40%, cal pinned at code 0 hot and reached code 30 cold: the crossings need about 2.1 to 1 in C, more than codes 2 to 29 of a ±40% trim give.
      - serious
-     - The trim is 19 fixed and 31 binary units of 38.4 fF per side, so codes 0 to 31 span 19 to 50 units, about ±45% about the centre, and the typical code sits near 12.
+     - The trim is 19 fixed and 31 binary units of 38.4 fF per side, so codes 0 to 31 span 19 to 50 units, about ±45% about the centre, and the typical code lands at 10 to 11.
      - ``signoff/paisa_crossings.toml``: cal at the two RC-extreme crossings and at ff, 1.7 V, 85 °C, with rows on ``cal.code`` (2 to 29) and ``cal.residual_pct``
    * - F2
      - Δ in the loop read 2 to 4% wide and moved 1.4% for 30 mV of input common mode, because the width carried the pair's body-effect factor. The residual of R2C2·Vs/Δ read −8.3 to +2.9%.
      - serious
-     - The steered current flows through resistors in series with the comparator's inputs, so Δ is a resistor ratio times Vs. OTA2's CMFB tail and pair were resized, which brings its output common mode within 16 mV of VCM at every corner.
+     - The steered current flows through resistors in series with the comparator's inputs, so Δ is a resistor ratio times Vs. OTA2's CMFB tail and pair were resized, which brings its output common mode within 17 mV of VCM at every corner (10.5, 14.9 and 16.3 mV at tt, slow and fast, extracted core).
      - hyst at every corner with 20 seeds, and its own row ``hyst.delta_cm_pct`` at VCM ± 50 mV; stability prints ``cm2_offset_mv`` with its own row; cal with 5 seeds at every corner
    * - F3
      - paisa_ota held two 0 V and two 0 A probe sources, which cannot be drawn and fail LVS.
