@@ -238,4 +238,4 @@ A second reader who had no part in it read the new comparator, its bias and the 
      - The cascode and its replica are wider and shorter (96/0.5 and 12/0.5 µm), and the margin is read at all three common modes. The worst fast seed still reads −15.7 mV. Δ and its common-mode row hold there, and the item stands in the pending list.
      - hyst prints ``cascode_headroom_mv``
 
-Found sound by the same reading: Δ is a ratio of one resistor unit's counts times Vs, with no factor sized for a transistor; 20 seeds at every corner and crossing stay within −0.9 and +0.6% of 300 mV; reading the trips on the pins removes the source resistance as designed; the delay stays within 1.2 and 1.9 ns; the tail keeps at least 93 mV at the slow corners; and once IHYST is up the comparator holds either state at v2 = 0.
+Found sound by the same reading: Δ is a ratio of one resistor unit's counts times Vs, with no factor sized for a transistor; before the chatter fix, 20 seeds at every corner and crossing stayed within −0.9 and +0.6% of 300 mV, and with it the clean-clone run reads 297.1 to 300.4 mV over 20 seeds at tt, slow and fast; reading the trips on the pins removes the source resistance as designed; the delay stays within 1.2 and 1.9 ns; the tail keeps at least 93 mV at the slow corners; and once IHYST is up the comparator holds either state at v2 = 0.

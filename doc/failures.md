@@ -76,7 +76,7 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **Model range.** pfet_01v8_lvt at L = 0.15 µm and at L = 24 µm is outside the model's bins and stops ngspice. The inverter uses a regular PFET and LVT devices stay at L ≤ 12 µm.
 
-**Δ carried a transistor factor.** In the loop the release 0.1 comparator read Δ 2 to 4% wide, because its width carried the pair's body-effect factor and moved 1.4% for 30 mV of input common mode. The steered current now flows through equal input resistors Rin, and IHYST = Vs/RH with RH = 4·Rin of the same unit, so Δ = 2·IHYST·Rin = Vs/2. Over 20 seeds at every corner and crossing Δ stays within 297.3 and 301.7 mV in the hysteresis testbench, and moves at most 0.22% for 50 mV of common mode.
+**Δ carried a transistor factor.** In the loop the release 0.1 comparator read Δ 2 to 4% wide, because its width carried the pair's body-effect factor and moved 1.4% for 30 mV of input common mode. The steered current now flows through equal input resistors Rin, and IHYST = Vs/RH with RH = 4·Rin of the same unit, so Δ = 2·IHYST·Rin = Vs/2. With the final cells, 20 seeds at tt, slow and fast give 297.1 to 300.4 mV in the hysteresis testbench (clean-clone run of 2026-12-22), and Δ moves at most 0.13% for 50 mV of common mode at any corner or crossing.
 
 **V/I loop oscillated with a large amplifier pair.** A 32/8 µm pair put about 2 pF on the 68 kΩ RH node, and the loop oscillated at −3° of margin with IHYST swinging 15%. The pair is now 16/4 µm and the compensation cap 48 µm square, which gives 68°.
 
