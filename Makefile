@@ -52,7 +52,7 @@ build/cosim/%.vvp: tests/rtl/%.sv rtl/paisa_cal.sv
 build/sim.toml: signoff/paisa.toml
 	@mkdir -p $(@D)
 	sed 's|^include = .*|&\nname = "paisa_sim"|' $< > $@
-	printf '\n[[bench]]\nname = "sim"\ndeck = "bench/sim.sp"\npost = "$(PYTHON) python/paisa_sim.py"\nminutes = 40\n' >> $@
+	printf '\n[[bench]]\nname = "sim"\ndeck = "bench/sim.sp"\npost = "$(PYTHON) python/paisa_sim.py"\nminutes = 150\n' >> $@
 
 sim: all build/sim.toml
 	signoff sim build/sim.toml sim --corner tt

@@ -13,7 +13,7 @@ vrn nrn 0 {vrefn}
 rrn nrn vrefn 50
 
 * bias with the OTA inputs modelled by diodes
-xb vrefp vrefn iota1 iota2 icomp ihyst vddb 0 paisa_bias
+xb vrefp vrefn iota1 iota2 icomp ihystp ihystn vddb 0 paisa_bias
 xd1 iota1 iota1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2 iota2 iota2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -39,7 +39,7 @@ cinp inp 0 0.5p
 cinn inn 0 0.5p
 
 * comparator
-xc inp inn out icomp ihyst vddc 0 paisa_comp
+xc inp inn out icomp ihystp ihystn vddc 0 paisa_comp
 
 * sampler input and calibration gate input, plus wiring
 xff 0 out 0 0 vddl vddl q qn sky130_fd_sc_hd__dfxbp_1
@@ -49,21 +49,25 @@ cout out 0 5f
 .save v(out) v(inp) v(inn) v(nsp) v(nsn) v(vddc) i(vddc) i(vddb)
 .save @m.xc.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xc.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xb.xmvc.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmvc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xb.xmvc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmvc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xb.xmvo.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmvo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xb.xmvo2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xb.xmvo2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
 set num_threads=1
 
-* Trip points are taken on the pins, as the loop sees them. The steered current drops 3.5 mV in
-* the 200 Ohm and the pins jump when it moves, so each trip is the source value at the moment the
-* pins start to move (4% of the jump), plus the static pin-to-source difference 300 ns earlier.
-* The ramps take 40 us (15 mV/us), where the comparator's slow regeneration at the trip widens
-* the trips by about 0.2 mV in all; faster ramps or a longer time step make the figure noisy.
+* Trip points are taken on the pins, as the loop sees them, where OUT crosses mid-rail. Each pin
+* takes one copy of IHYST in either state, so the pins do not move at a trip. The ramps take 40 us
+* (15 mV/us), so the comparator's delay and its slow regeneration at the trip widen the trips by
+* about 0.2 mV in all; faster ramps or a longer time step make the figure noisy.
 
 * Every mid-rail crossing of OUT is counted on each ramp or step, which holds exactly one trip,
 * and chatter is the largest count; a clean comparator gives 1.
 set chatter_s = 0
+set step_s = 0
 set tail_s = 1e9
 set cascode_s = 1e9
+set copy_s = 1e9
 
 * cases: common mode 0, -50 and +50 mV
 foreach case 1 2 3
@@ -81,7 +85,6 @@ foreach case 1 2 3
   let sentinel = 1e9
   let vpin = v(inp) - v(inn)
   let vsrc = v(nsp) - v(nsn)
-  let vkick = vpin - vsrc
   let half = sentinel
   meas tran half find v(vddc) at=4.9u
   let half = half/2
@@ -97,46 +100,66 @@ foreach case 1 2 3
     echo "hyst: lower trip not found in case $case"
     quit 1
   end
-  let tupl = tup - 300e-9
-  let tdnl = tdn - 300e-9
-  let kick_up = sentinel
-  let kick_dn = sentinel
-  meas tran kick_up find vkick at=$&tupl
-  meas tran kick_dn find vkick at=$&tdnl
-  if kick_up >= sentinel
-    quit 1
-  end
-  if kick_dn >= sentinel
-    quit 1
-  end
-  let moved_up = vkick - kick_up
-  let moved_dn = kick_dn - vkick
-  let level = 0.04*abs(kick_up)
-  let tmove_up = sentinel
-  let tmove_dn = sentinel
-  meas tran tmove_up when moved_up=$&level rise=1 from=$&tupl
-  meas tran tmove_dn when moved_dn=$&level rise=1 from=$&tdnl
-  if tmove_up >= sentinel
-    echo "hyst: no step on the pins at the upper trip in case $case"
-    quit 1
-  end
-  if tmove_dn >= sentinel
-    echo "hyst: no step on the pins at the lower trip in case $case"
-    quit 1
-  end
+  let pin_up = sentinel
+  let pin_dn = sentinel
   let src_up = sentinel
   let src_dn = sentinel
-  meas tran src_up find vsrc at=$&tmove_up
-  meas tran src_dn find vsrc at=$&tmove_dn
+  meas tran pin_up find vpin at=$&tup
+  meas tran pin_dn find vpin at=$&tdn
+  meas tran src_up find vsrc at=$&tup
+  meas tran src_dn find vsrc at=$&tdn
+  if pin_up >= sentinel
+    quit 1
+  end
+  if pin_dn >= sentinel
+    quit 1
+  end
   if src_up >= sentinel
     quit 1
   end
   if src_dn >= sentinel
     quit 1
   end
-  let width = (src_up + kick_up - src_dn - kick_dn)*1000
-  let centre = (src_up + kick_up + src_dn + kick_dn)*500
+  let width = (pin_up - pin_dn)*1000
+  let centre = (pin_up + pin_dn)*500
   set width_$case = "$&width"
+
+  * differential current into the source across each trip
+  * OTA2's outputs take this step as a jump of v2, so it is read 300 ns before and after each
+  * trip, when the 200 Ohm and 0.5 pF source has settled, and the ramp term cancels.
+  let idiff = (vpin - vsrc)/200
+  let tbu = tup - 300e-9
+  let tau = tup + 300e-9
+  let tbd = tdn - 300e-9
+  let tad = tdn + 300e-9
+  let ibu = sentinel
+  let iau = sentinel
+  let ibd = sentinel
+  let iad = sentinel
+  meas tran ibu find idiff at=$&tbu
+  meas tran iau find idiff at=$&tau
+  meas tran ibd find idiff at=$&tbd
+  meas tran iad find idiff at=$&tad
+  if ibu >= sentinel
+    quit 1
+  end
+  if iau >= sentinel
+    quit 1
+  end
+  if ibd >= sentinel
+    quit 1
+  end
+  if iad >= sentinel
+    quit 1
+  end
+  let istep = $step_s
+  if 1e6*abs(iau - ibu) > istep
+    let istep = 1e6*abs(iau - ibu)
+  end
+  if 1e6*abs(iad - ibd) > istep
+    let istep = 1e6*abs(iad - ibd)
+  end
+  set step_s = "$&istep"
   set centre_$case = "$&centre"
 
   * crossings on each ramp
@@ -159,17 +182,43 @@ foreach case 1 2 3
   set chatter_s = "$&chatter"
 
   * headroom at the trips
-  * The cascode that carries the steered current leaves saturation near the peaks of the
-  * triangle, where the steered side sits 150 mV above its trip level. Only the trip points
-  * count, so its headroom is read there, at each common mode.
+  * The cascodes and copies that carry the steered currents leave saturation near the peaks of
+  * the triangle, where the steered side sits 150 mV above its trip level. Only the trip points
+  * count, so their headroom is read there, at each common mode, 5 ns before OUT crosses mid-rail
+  * (about three comparator delays), because from the decision on the switches move the copies.
   let hr1 = @m.xc.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xc.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-  let hr2 = abs(@m.xb.xmvc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmvc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hrp = abs(@m.xb.xmvc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmvc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hrn = abs(@m.xb.xmvc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmvc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hr2 = hrp*(hrp lt hrn) + hrn*(hrp ge hrn)
+  let hop = abs(@m.xb.xmvo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmvo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hon = abs(@m.xb.xmvo2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xb.xmvo2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let hr3 = hop*(hop lt hon) + hon*(hop ge hon)
   let hmin1 = sentinel
   let hup2 = sentinel
   let hdn2 = sentinel
   meas tran hmin1 min hr1 from=5u to=85u
-  meas tran hup2 find hr2 at=$&tmove_up
-  meas tran hdn2 find hr2 at=$&tmove_dn
+  let tup_hr = tup - 5e-9
+  let tdn_hr = tdn - 5e-9
+  meas tran hup2 find hr2 at=$&tup_hr
+  meas tran hdn2 find hr2 at=$&tdn_hr
+  let hup3 = sentinel
+  let hdn3 = sentinel
+  meas tran hup3 find hr3 at=$&tup_hr
+  meas tran hdn3 find hr3 at=$&tdn_hr
+  if hup3 >= sentinel
+    quit 1
+  end
+  if hdn3 >= sentinel
+    quit 1
+  end
+  let copy_mv = $copy_s
+  if 1000*hup3 < copy_mv
+    let copy_mv = 1000*hup3
+  end
+  if 1000*hdn3 < copy_mv
+    let copy_mv = 1000*hdn3
+  end
+  set copy_s = "$&copy_mv"
   if hmin1 >= sentinel
     quit 1
   end
@@ -334,6 +383,8 @@ echo "delay_ns = $&delay_ns"
 echo "chatter_max = $&chatter_max"
 echo "tail_headroom_mv = $headroom_s"
 echo "cascode_headroom_mv = $cascode_s"
+echo "copy_headroom_mv = $copy_s"
+echo "input_step_ua = $step_s"
 echo "delta_low_cm_mv = $low_s"
 echo "delta_high_cm_mv = $high_s"
 echo "rise_delay_ns = $&rise_ns"

@@ -13,9 +13,9 @@ vrp nrp 0 {vrefp}
 rrp nrp vrefp 50
 vrn nrn 0 {vrefn}
 rrn nrn vrefn 50
-xbias vrefp vrefn ibias1 ibias2 icomp ihyst vdd 0 paisa_bias
+xbias vrefp vrefn ibias1 ibias2 icomp ihystp ihystn vdd 0 paisa_bias
 xd2 ibias2 ibias2 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xcomp cp cn comp icomp ihyst vdd 0 paisa_comp
+xcomp cp cn comp icomp ihystp ihystn vdd 0 paisa_comp
 rcp vcm cp 10k
 rcn vcm cn 10k
 

@@ -16,7 +16,7 @@ vrp nrp 0 dc {vrefp} ac 0
 rrp nrp vrefp 50
 vrn nrn 0 {vrefn}
 rrn nrn vrefn 50
-xbias vrefp vrefn ibias1 ibias2 icomp ihyst vdd 0 paisa_bias
+xbias vrefp vrefn ibias1 ibias2 icomp ihystp ihystn vdd 0 paisa_bias
 
 * controls: running, input gates closed
 vrst rst 0 0
@@ -55,7 +55,7 @@ iproben2 0 o2n dc 0 ac 0
 * the calibration path as it hangs on the second integrator while running: parks off, DAC floated
 xcal cp2 cn2 s2p s2n 0 vdd vcm vdd 0 paisa_calpath
 xdacc 0 0 vrefp vrefn cn2 cp2 vdd 0 paisa_dac
-xcomp v2p v2n comp icomp ihyst vdd 0 paisa_comp
+xcomp v2p v2n comp icomp ihystp ihystn vdd 0 paisa_comp
 xff clk comp 0 0 vdd vdd q qn sky130_fd_sc_hd__dfxbp_1
 xgate comp vdd 0 0 vdd vdd toward sky130_fd_sc_hd__xor2_1
 vclk clk 0 0

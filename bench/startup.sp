@@ -12,8 +12,8 @@ rrn1 nrn1 vrefn1 50
 rrp2 nrp2 vrefp2 50
 rrn2 nrn2 vrefn2 50
 
-xb1 vrefp1 vrefn1 iota11 iota21 icomp1 ihyst1 vdd1 0 paisa_bias
-xb2 vrefp2 vrefn2 iota12 iota22 icomp2 ihyst2 vdd2 0 paisa_bias
+xb1 vrefp1 vrefn1 iota11 iota21 icomp1 ihystp1 ihystn1 vdd1 0 paisa_bias
+xb2 vrefp2 vrefn2 iota12 iota22 icomp2 ihystp2 ihystn2 vdd2 0 paisa_bias
 
 * loads: OTA bias diodes and the comparator
 xd11 iota11 iota11 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -23,11 +23,13 @@ xd22 iota22 iota22 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 vcm1 ncm1 0 {vcm}
 rcp1 ncm1 inp1 5k
 rcn1 ncm1 inn1 5k
-xc1 inp1 inn1 out1 icomp1 ihyst1 vdd1 0 paisa_comp
-xc2 inp1 inn1 out2 icomp2 ihyst2 vdd2 0 paisa_comp
+rcp2 ncm1 inp2 5k
+rcn2 ncm1 inn2 5k
+xc1 inp1 inn1 out1 icomp1 ihystp1 ihystn1 vdd1 0 paisa_comp
+xc2 inp2 inn2 out2 icomp2 ihystp2 ihystn2 vdd2 0 paisa_comp
 
 .save v(vdd1) v(vdd2) @m.xb1.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xb2.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xb1.xmvo.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xb1.xmvo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xb1.xmvo2.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set num_threads=1
@@ -113,23 +115,49 @@ echo "settle_ns = $&settle_ns"
 echo "fast_ramp_settle_ns = $&fast_settle_ns"
 echo "slow_ramp_settle_ns = $&slow_settle_ns"
 
-* hysteresis current into the comparator after the fast ramp, 1 percent band
-* Only the fast ramp is judged, because on the slow ramp this current follows VDD until the ramp ends.
-let ih1 = abs(@m.xb1.xmvo.msky130_fd_pr__pfet_01v8_lvt[id])
-let ihfin1 = sentinel
-meas tran ihfin1 find ih1 at=129u
-if ihfin1 >= sentinel
+* both hysteresis currents into the comparator after the fast ramp, 0.1 percent band
+* Only the fast ramp is judged, because on the slow ramp these currents follow VDD until the ramp
+* ends. The calibration's first step starts at reset release, 2 us after VDD reaches 90 percent,
+* and reads the trip points that these currents set.
+let ihp = abs(@m.xb1.xmvo.msky130_fd_pr__pfet_01v8_lvt[id])
+let ihn = abs(@m.xb1.xmvo2.msky130_fd_pr__pfet_01v8_lvt[id])
+let ihpfin = sentinel
+let ihnfin = sentinel
+meas tran ihpfin find ihp at=129u
+meas tran ihnfin find ihn at=129u
+if ihpfin >= sentinel
+  let ok = 0
+end
+if ihnfin >= sentinel
+  let ok = 0
+end
+if ok = 0
   echo "startup: no final hysteresis current"
   quit 1
 end
-let eh1 = abs(ih1/ihfin1 - 1)
-let thl1 = sentinel
-meas tran thl1 when eh1=0.01 cross=last
-if thl1 >= sentinel
+let ehp = abs(ihp/ihpfin - 1)
+let ehn = abs(ihn/ihnfin - 1)
+let thp = sentinel
+let thn = sentinel
+meas tran thp when ehp=0.001 cross=last
+meas tran thn when ehn=0.001 cross=last
+if thp >= sentinel
+  let ok = 0
+end
+if thn >= sentinel
+  let ok = 0
+end
+if ok = 0
   echo "startup: hysteresis current band not found"
   quit 1
 end
-let ihyst_settle_ns = (thl1 - t901)*1e9
-echo "fast_ramp_ihyst_settle_ns = $&ihyst_settle_ns"
+let thl = thp
+if thn > thp
+  let thl = thn
+end
+let ihyst_settle_ns = (thl - t901)*1e9
+let ihyst_ua = ihpfin*1e6
+echo "ihyst_settle_ns = $&ihyst_settle_ns"
+echo "ihyst_ua = $&ihyst_ua"
 .endc
 .end

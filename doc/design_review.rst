@@ -21,7 +21,7 @@ The plan was reviewed before any design work, by reading it against the specific
      - With C0 = 1.25 pF the code range pinned at 31 when the RC product was 27% low and Δ fell 2%.
      - serious
      - C0 = 1.375 pF, so the typical code is about 12 and the range covers P = RC·Δ from 0.65 to 1.52.
-     - cal gives codes 3 to 4 at slow and 19 to 20 at fast; the crossings of res, cap and temperature are pending (release 0.2)
+     - cal gives codes 3 to 4 at slow and 19 to 21 at fast; the crossings of res, cap and temperature are F1 below
    * - R3
      - The cycle bound held only for v2 starting at zero; the second integrator had no start state and the first down phase can take 1.7·N cycles.
      - serious
@@ -230,12 +230,49 @@ A second reader who had no part in it read the new comparator, its bias and the 
    * - K2
      - Each trip moves the 17.5 µA of steered current from one OTA2 output to the other. v2 jumps 14.4 mV, and the integrator's state then trails by 2.8 mV each half period, +0.9% of Δ at tt and +2.1% at rc_high_hot. The testbench's ideal source has no memory and cannot show it.
      - serious
-     - Not fixed. Steering each side's own half of IHYST between the two ends of its own Rin keeps OTA2's output currents constant, but it needs about 100 mV more headroom at the IHYST node, which a cascoded V/I in the bias block must free. The item stands in the pending list.
-     - a hysteresis testbench driven by the second integrator (pending); cal's residual at every corner and crossing
+     - Each side has its own copy of IHYST from the bias block (IHYSTP, IHYSTN). The output steers one copy into the gate side of its own Rin and the other straight into its own input pin, so each OTA2 output sinks one copy in either state and Δ is still 2·IHYST·Rin. The idle copy enters the pin, below the gate side, so the copies need no more room than the single current did. This costs 17.5 µA.
+     - hyst prints ``input_step_ua``, the change of the differential current into the comparator's inputs across a trip, with its own row at 1 µA: 0.03 µA at tt and 0.04 µA at fast (35 µA by construction before); cal's residual at every corner and crossing
    * - K3
      - The IHYST cascode left saturation at the trips at fast (−28 to −3 mV over 20 seeds) and at fast_hot_low_supply.
      - minor
-     - The cascode and its replica are wider and shorter (96/0.5 and 12/0.5 µm), and the margin is read at all three common modes. The worst fast seed still reads −15.7 mV. Δ and its common-mode row hold there, and the item stands in the pending list.
-     - hyst prints ``cascode_headroom_mv``
+     - The cascodes and their replica are wider and shorter (96/0.5 µm), and the margin is read at all three common modes, 5 ns before each trip. The replica now runs at 3/4 of the cascodes' current density (16/0.5 µm), so HC sits 13 to 56 mV above the pass device's drain. The copies lose at most 0.36% to the lower drain voltage (Q1 below), and the nominal margin at fast rose from 16 to 32 mV.
+     - hyst prints ``cascode_headroom_mv`` (both cascodes), 20 seeds at fast
 
 Found sound by the same reading: Δ is a ratio of one resistor unit's counts times Vs, with no factor sized for a transistor; before the chatter fix, 20 seeds at every corner and crossing stayed within −0.9 and +0.6% of 300 mV, and with it the clean-clone run reads 297.1 to 300.4 mV over 20 seeds at tt, slow and fast; reading the trips on the pins removes the source resistance as designed; the delay stays within 1.2 and 1.9 ns; the tail keeps at least 93 mV at the slow corners; and once IHYST is up the comparator holds either state at v2 = 0.
+
+Review of the split hysteresis current
+--------------------------------------
+
+A reader who had no part in it read the change that gives each comparator side its own copy of IHYST (K2, K3 and the faster V/I start-up), ran the hysteresis, start-up and stability testbenches at tt, slow, fast and the three crossings, the hysteresis testbench with 6 seeds at fast_hot_low_supply, and decks of their own for the copies' accuracy, the switch edges and supply sweeps, on the change and on the cells before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Q1
+     - With the replica at half the cascodes' density, HC sat 29 to 71 mV above X, and the copies, at L = 6 µm, read 0.09 to 0.65% below the pass device's current at the trips (−0.63% at fast_hot_low_supply, −0.51% at rc_low_cold), against +0.06 to −0.21% before. The smaller devices also widen the seed spread of the copies' mean (σ 0.19 to 0.28% at fast_hot_low_supply, 0.27 to 0.45% at rc_low_cold).
+     - medium
+     - The replica runs at 3/4 of the cascodes' density, which brings the loss to at most 0.36% (rc_low_cold; −0.04% at fast, −0.27% at fast_hot_low_supply) and keeps 32 mV of cascode margin at fast. The smaller devices stay, because the start-up time needs them.
+     - hyst with 20 seeds at tt, slow and fast; cal at every corner with 5 seeds and at the crossings
+   * - Q2
+     - IHYST follows VDD below its final value. With the references fixed, the copies read 0.7 to 3.0% low at 92% of VDD, which is where a 100 µs supply ramp stands 2 µs after 90% (before the change 0.3 to 2.5%). The start-up row judges only the 100 ns ramp.
+     - medium
+     - The calibration measures the trip points that it is released into, so RST_N must also wait for VDD to be within its operating range, 1.7 to 1.9 V, and the port table says so. The copies and their cascodes take about 0.6 V of the supply above the trip nodes, so the calibration is specified inside the operating range only.
+     - startup (fast ramp, both copies within 0.1%)
+   * - Q3
+     - At fast_hot_low_supply the copies kept only 34 mV above their own Vdsat at the trips, and neither headroom figure read them. Past the trip the steered copy enters triode, and the differential input current moves 0.43 µA 30 mV past the trip (about 0.3 mV on v2).
+     - minor
+     - With the replica at 3/4 density the copies keep 47 mV there, and hyst prints ``copy_headroom_mv`` beside ``cascode_headroom_mv``. The drift past the trip is left, because it is below the input-step row by a factor of two and does not move the trips.
+     - hyst prints ``copy_headroom_mv`` and ``input_step_ua`` (0.32 µA at fast_hot_low_supply)
+   * - Q4
+     - The notes gave the copies' loss as 0.1% and HC − X as 30 to 55 mV, the steering switch's drop as 30 mV (36 to 76 mV measured), and the input step at tt and fast only.
+     - minor
+     - The numbers in the schematics and the records are corrected.
+     - none
+
+Found sound by the same reading: each input pin sinks one copy in either state (IN·Rin and IP·Rin read 149.51 mV before each trip at tt); the old comparator reads 34.9 µA in the input-step figure and the new one 0.02 to 0.31 µA, so the figure catches K2; at 5 V/µs the gate difference never goes against the decision within 3 ns of OUT crossing, at rc_high_hot, slow and fast_hot_low_supply, and every trip gives one crossing at every corner and seed that was run; the steering and bypass switches overlap on OUT rising and leave both copies off for 100 to 135 ps on OUT falling, when each node rises 140 to 160 mV and gives its charge to a pin or to common mode; with RST_N low and v2 at zero the state is held by ±150 mV with both copies saturated; OTA2's output common mode stays within 17.6 mV of VCM; the V/I loop has 56.9 to 65.8° of phase margin and 10.5 to 12.3 dB of gain margin; both copies settle within 0.1% in 485 to 1081 ns, where the cells before the change read 2155 ns at slow, so the start-up row fails them as it should.

@@ -13,6 +13,9 @@ WINDOW_CYCLES = 400
 RESIDUAL_TARGET = 250e-9
 FMAX_PRODUCT_TARGET = 62.5e-9
 
+# slowest v2 ramp that counts as a trip, in V/s; the seeks ramp at 1.3 V/us or more over the trim
+MIN_RAMP = 0.5e6
+
 
 class MeasureError(Exception):
     pass
@@ -159,12 +162,17 @@ def mean_over(time, value, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
 
 
+def slope_between(time, value, start, stop):
+    """Least-squares slope of value between two times."""
+    mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 3:
+        raise MeasureError(f"too few points for a slope before {stop * 1e9:.2f} ns")
+    return float(np.polyfit(time[mask], value[mask], 1)[0])
+
+
 def slope_before(time, value, at, span):
     """Least-squares slope of value over the span that ends 0.5 ns before a time."""
-    mask = (time >= at - span) & (time <= at - 0.5e-9)
-    if np.count_nonzero(mask) < 3:
-        raise MeasureError(f"too few points for a slope before {at * 1e9:.2f} ns")
-    return float(np.polyfit(time[mask], value[mask], 1)[0])
+    return slope_between(time, value, at - span, at - 0.5e-9)
 
 
 def settled_edges(time, value, threshold, rising, band=0.5):
@@ -199,13 +207,28 @@ def chatter_count(time, value, threshold, start, spacing=3e-9):
     return int(np.count_nonzero(np.diff(edges) < spacing))
 
 
-def trip_points(time, v2, comparator, threshold, start, stop, gate=None, span=20e-9):
-    """Comparator edges in a time range (and where a gate is high), with v2 and its slope there."""
+def trip_points(time, v2, comparator, threshold, start, stop, gate=None, span=8e-9):
+    """Comparator edges in a time range (and where a gate is high), with v2 and its slope there.
+
+    An edge counts only if v2 ramped steadily up to it, at MIN_RAMP at least and at the same slope
+    within half in both halves of the span. Where a seek's fixed count ends as v2 reaches the trip
+    point, the comparator can decide after v2 has stopped, or on the step that the calibration
+    path puts on v2 when the next phase starts, and v2 there is not a trip level at any slope. A
+    seek that starts near a trip point ramps for only about 10 ns before it, so the span is short.
+    With a gate, the whole span must lie inside it: the first seek of MEAS starts while v2 still
+    moves at the running loop's slope.
+    """
     points = []
     for rising in (True, False):
         for at in settled_edges(time, comparator, threshold, rising):
-            if start <= at <= stop and (gate is None or sample(time, gate, at) > threshold):
-                points.append((rising, float(sample(time, v2, at)), slope_before(time, v2, at, span)))
+            inside = gate is None or (sample(time, gate, at - span) > threshold and sample(time, gate, at) > threshold)
+            if start <= at <= stop and inside:
+                slope = slope_before(time, v2, at, span)
+                early = slope_between(time, v2, at - span, at - span / 2)
+                late = slope_between(time, v2, at - span / 2, at - 0.5e-9)
+                steady = abs(early - slope) <= 0.5 * abs(slope) and abs(late - slope) <= 0.5 * abs(slope)
+                if abs(slope) >= MIN_RAMP and steady:
+                    points.append((rising, float(sample(time, v2, at)), slope))
     return points
 
 

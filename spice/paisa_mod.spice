@@ -3,7 +3,7 @@
 .subckt paisa_mod INP INN VREFP VREFN VCM CLK RST_N MEAS BS T4 T3 T2 T1 T0 CAL_DONE VDD VSS
 
 * bias
-xbias VREFP VREFN iota1 iota2 icomp ihyst VDD VSS paisa_bias
+xbias VREFP VREFN iota1 iota2 icomp ihystp ihystn VDD VSS paisa_bias
 
 * calibration logic, co-simulated, on the sampler's own clock
 * ngspice folds case, so no inner net may take a port's name (t3 is T3)
@@ -65,7 +65,7 @@ xpark calen busy_n VSS VSS VDD VDD park sky130_fd_sc_hd__nor2_1
 xipark park VSS VSS VDD VDD park_n sky130_fd_sc_hd__inv_1
 
 * comparator and sampler
-xcomp v2p v2n comp icomp ihyst VDD VSS paisa_comp
+xcomp v2p v2n comp icomp ihystp ihystn VDD VSS paisa_comp
 xclk CLK VSS VSS VDD VDD clkb sky130_fd_sc_hd__clkbuf_4
 xff clkb comp VSS VSS VDD VDD q q_n sky130_fd_sc_hd__dfxbp_1
 

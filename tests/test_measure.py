@@ -182,6 +182,53 @@ def test_residual_signs():
     assert figures["residual_signed_pct"] < 0
 
 
+def test_trip_points_skip_an_edge_after_v2_stopped():
+    # v2 ramps at 2.4 V/us, stops 3 mV past the upper trip, and the comparator flips 10 ns later
+    step, slope = 0.05e-9, 2.4e6
+    time = np.arange(0, 200e-9, step)
+    stop = 0.153 / slope
+    v2 = np.minimum(slope * time, 0.153)
+    comp = np.where(time >= stop + 10e-9, VDD, 0.0)
+    assert measure.trip_points(time, v2, comp, VDD / 2, 0, time[-1]) == []
+
+    # and 30 ns later, when the whole span before the edge is flat
+    comp = np.where(time >= stop + 30e-9, VDD, 0.0)
+    assert measure.trip_points(time, v2, comp, VDD / 2, 0, time[-1]) == []
+
+    # or on a 10 mV step that the next phase puts on v2 after it stopped 5 mV short of the trip
+    v2 = np.minimum(slope * time, 0.145) + np.where(time >= stop + 40e-9, 0.01, 0.0)
+    comp = np.where(time >= stop + 41e-9, VDD, 0.0)
+    assert measure.trip_points(time, v2, comp, VDD / 2, 0, time[-1]) == []
+
+    # the same comparator flipping 2 ns after the trip while v2 still ramps is kept
+    v2 = slope * time
+    comp = np.where(time >= 0.15 / slope + 2e-9, VDD, 0.0)
+    (point,) = measure.trip_points(time, v2, comp, VDD / 2, 0, time[-1])
+    assert point[0] and point[1] == pytest.approx(0.15 + slope * 2e-9, abs=1e-4)
+    assert point[2] == pytest.approx(slope, rel=1e-3)
+
+
+def test_trip_points_keep_a_short_ramp_with_its_own_slope():
+    # a seek that starts 12 ns below the upper trip, at 2.4 V/us, after v2 sat still for 100 ns
+    step, slope = 0.05e-9, 2.4e6
+    time = np.arange(0, 150e-9, step)
+    v2 = 0.15 - slope * 12e-9 + slope * np.clip(time - 100e-9, 0, None)
+    comp = np.where(time >= 112e-9 + 1.5e-9, VDD, 0.0)
+    (point,) = measure.trip_points(time, v2, comp, VDD / 2, 0, time[-1])
+    assert point[1] == pytest.approx(0.15 + slope * 1.5e-9, abs=1e-4)
+    assert point[2] == pytest.approx(slope, rel=1e-3)
+
+
+def test_trip_points_need_the_gate_over_the_whole_span():
+    step, slope = 0.05e-9, 2.4e6
+    time = np.arange(0, 100e-9, step)
+    v2 = slope * (time - 50e-9) + 0.15
+    comp = np.where(time >= 52e-9, VDD, 0.0)
+    for opens, kept in ((40e-9, 1), (47e-9, 0)):
+        gate = np.where(time >= opens, VDD, 0.0)
+        assert len(measure.trip_points(time, v2, comp, VDD / 2, 0, time[-1], gate=gate)) == kept
+
+
 def test_residual_needs_two_slopes():
     time, v2, comp = comparator_run(0.15, -0.15, 2e-9, [4.8e6, 4.8e6])
     points = measure.trip_points(time, v2, comp, VDD / 2, 0, time[-1])

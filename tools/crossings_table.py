@@ -12,8 +12,8 @@ END = "<!-- end of generated table -->"
 CORNERS = ["slow", "rc_high_hot", "rc_low_cold", "fast_hot_low_supply"]
 FIGURES = {
     "stability": ["ota1_pm_deg", "ota1_ugbw_mhz", "ota2_pm_deg", "cmfb1_pm_deg", "cmfb2_pm_deg", "vi_pm_deg", "cm2_offset_mv"],
-    "hyst": ["delta_mv", "delta_cm_pct", "delay_ns"],
-    "startup": ["ibias_ua", "settle_ns"],
+    "hyst": ["delta_mv", "delta_cm_pct", "delay_ns", "input_step_ua", "cascode_headroom_mv", "copy_headroom_mv"],
+    "startup": ["ibias_ua", "settle_ns", "ihyst_settle_ns"],
     "dac": ["ron_max_ohm"],
     "inpath": ["hd3_rejection_db"],
     "cal": ["code", "cycles", "residual_pct", "fmax_error_pct", "delta_mv"],

@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {paisa_bias: beta multiplier with start-up, bias mirrors, and the V/I that makes IHYST = (VREFP - VREFN)/RH} -100 -420 0 0 0.4 0.4 {}
+T {paisa_bias: beta multiplier with start-up, bias mirrors, and the V/I that makes two copies of IHYST = (VREFP - VREFN)/RH} -100 -420 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 1320 50 0 0 {name=p1 lab=VREFP}
 C {devices/iopin.sym} 780 290 0 1 {name=p2 lab=VREFN}
 C {devices/iopin.sym} 700 -140 0 0 {name=p3 lab=IOTA1}
 C {devices/iopin.sym} 820 -140 0 0 {name=p4 lab=IOTA2}
 C {devices/iopin.sym} 940 -140 0 0 {name=p5 lab=ICOMP}
-C {devices/iopin.sym} 1680 140 0 0 {name=p6 lab=IHYST}
+C {devices/iopin.sym} 1680 140 0 0 {name=p6 lab=IHYSTP}
+C {devices/iopin.sym} 2280 140 0 0 {name=p9 lab=IHYSTN}
 C {devices/iopin.sym} -100 -340 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -100 -300 0 0 {name=p8 lab=VSS}
 T {beta multiplier} 40 -330 0 0 0.3 0.3 {}
@@ -125,8 +126,8 @@ T {pair 16/4 and loads 4/4, sized for about 1 mV
 of offset (0.17% of Vs), about 3 uA a side} 1060 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=MA1 L=4 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 50 0 1 {name=MA2 L=4 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 140 0 0 {name=MA5 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {tail, about 7 uA} 1200 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 140 0 0 {name=MA5 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail, about 10 uA, for the slew at power-up} 1200 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -80 0 0 {name=MA3 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -80 0 1 {name=MA4 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1060 50 1080 50 {lab=X}
@@ -168,11 +169,13 @@ N 1240 -80 1220 -80 {lab=VDD}
 C {devices/lab_pin.sym} 1140 -80 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1220 -80 0 0 {name=l44 lab=VDD}
 T {pass device and copy} 1380 -330 0 0 0.3 0.3 {}
-T {48/12 LVT: Vdsat under 0.4 V at 17.5 uA, and L at the
-model's limit, because the copy's mismatch goes as 1/L} 1380 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -80 0 0 {name=CC W=48 L=48 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {4.7 pF, with the gates of MV and
-MVO the loop's dominant pole} 1300 -200 0 0 0.2 0.2 {}
+T {24/6 LVT: Vdsat 0.44 V at 19.7 uA at the hot corners. A quarter of
+the gate area that matching alone would pick, so that G slews to its
+level within about 1.1 us of VDD at slow} 1380 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -80 0 0 {name=CC W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {3.2 pF, with the gates of MV and both copies
+the loop's dominant pole. Tied to VDD, so that
+G follows the supply and IHYST rejects it} 1300 -200 0 0 0.2 0.2 {}
 N 1400 -110 1400 -130 {lab=VDD}
 C {devices/lab_pin.sym} 1400 -130 0 0 {name=l45 lab=VDD}
 N 1400 -50 1400 -20 {lab=G}
@@ -180,8 +183,8 @@ N 1240 -20 1400 -20 {lab=G}
 N 1400 -20 1460 -20 {lab=G}
 N 1460 -20 1480 -20 {lab=G}
 C {devices/lab_pin.sym} 1400 -20 0 1 {name=l46 lab=G}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -20 0 0 {name=MV L=12 W=48 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -20 0 0 {name=MVO L=12 W=48 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -20 0 0 {name=MV L=6 W=24 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 -20 0 0 {name=MVO L=6 W=24 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1460 -20 1460 -90 {lab=G}
 N 1460 -90 1620 -90 {lab=G}
 N 1620 -90 1620 -20 {lab=G}
@@ -202,15 +205,16 @@ N 1680 25 1700 25 {lab=HC}
 C {devices/lab_pin.sym} 1700 25 0 1 {name=l52 lab=HC}
 T {cascode} 1880 -20 0 0 0.3 0.3 {}
 T {MR copies VREFP less one Vgs onto the
-cascode gate, so HC sits at X and the copy
-sees the pass device's Vds at every corner.
-MR and MVC run at the same current density.
-MVC is wide and short for a low Vdsat, so it
-stays saturated at the trips at the fast corner} 1880 20 0 0 0.2 0.2 {}
+cascode gates. MR runs at 3/4 of the current
+density of MVC, so HC sits 13 to 56 mV above X.
+The copies lose up to 0.36% to their lower Vds,
+and the cascodes keep about 50 mV of room at the
+trips at the hot corners. MVC is wide and short
+for a low Vdsat} 1880 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 70 0 1 {name=MVC L=0.5 W=96 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 70 0 0 {name=MR L=0.5 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 70 0 0 {name=MR L=0.5 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 180 0 0 {name=MRS L=1 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-N 1680 100 1680 140 {lab=IHYST}
+N 1680 100 1680 140 {lab=IHYSTP}
 N 1680 70 1660 70 {lab=VDD}
 C {devices/lab_pin.sym} 1660 70 0 0 {name=l53 lab=VDD}
 N 1720 70 1760 70 {lab=VC}
@@ -298,6 +302,7 @@ C {devices/capa.sym} 420 630 0 0 {name=CW7 value=2f}
 C {devices/capa.sym} 480 630 0 0 {name=CW8 value=2f}
 C {devices/capa.sym} 540 630 0 0 {name=CW9 value=2f}
 C {devices/capa.sym} 600 630 0 0 {name=CW10 value=2f}
+C {devices/capa.sym} 660 630 0 0 {name=CW11 value=2f}
 C {devices/lab_pin.sym} 60 600 0 0 {name=l77 lab=VP}
 C {devices/lab_pin.sym} 120 600 0 0 {name=l78 lab=VN}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l79 lab=G}
@@ -308,6 +313,8 @@ C {devices/lab_pin.sym} 420 600 0 0 {name=l83 lab=SU}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l84 lab=NR}
 C {devices/lab_pin.sym} 540 600 0 0 {name=l85 lab=VC}
 C {devices/lab_pin.sym} 600 600 0 0 {name=l86 lab=HC}
+C {devices/lab_pin.sym} 660 600 0 0 {name=l100 lab=HC2}
+N 600 660 660 660 {lab=VSS}
 N 60 660 120 660 {lab=VSS}
 N 120 660 180 660 {lab=VSS}
 N 180 660 240 660 {lab=VSS}
@@ -318,3 +325,22 @@ N 420 660 480 660 {lab=VSS}
 N 480 660 540 660 {lab=VSS}
 N 540 660 600 660 {lab=VSS}
 C {devices/lab_pin.sym} 60 660 0 0 {name=l87 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2260 -20 0 0 {name=MVO2 L=6 W=24 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 70 0 1 {name=MVC2 L=0.5 W=96 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 2220 -20 2240 -20 {lab=G}
+C {devices/lab_pin.sym} 2220 -20 0 0 {name=l101 lab=G}
+N 2280 -50 2280 -70 {lab=VDD}
+C {devices/lab_pin.sym} 2280 -70 0 1 {name=l102 lab=VDD}
+N 2280 -20 2300 -20 {lab=VDD}
+C {devices/lab_pin.sym} 2300 -20 0 1 {name=l103 lab=VDD}
+N 2280 10 2280 40 {lab=HC2}
+N 2280 25 2300 25 {lab=HC2}
+C {devices/lab_pin.sym} 2300 25 0 1 {name=l104 lab=HC2}
+N 2280 70 2260 70 {lab=VDD}
+C {devices/lab_pin.sym} 2260 70 0 0 {name=l105 lab=VDD}
+N 2320 70 2340 70 {lab=VC}
+C {devices/lab_pin.sym} 2340 70 0 1 {name=l106 lab=VC}
+N 2280 100 2280 140 {lab=IHYSTN}
+T {second copy} 2200 -130 0 0 0.3 0.3 {}
+T {the N side's own IHYST, so that
+each OTA2 output always sinks one copy} 2200 -100 0 0 0.2 0.2 {}

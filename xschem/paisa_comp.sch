@@ -5,14 +5,16 @@ V {}
 S {}
 E {}
 T {paisa_comp: input resistors, steered hysteresis current, preamplifier, output stage} -40 -520 0 0 0.4 0.4 {}
-T {The output steers IHYST = (VREFP - VREFN)/RH into the gate side of one input resistor,
-so the trip points sit at +/- IHYST*Rin and the width is 2*IHYST*Rin = Vs/2 from
-resistor ratios alone. The preamplifier has no hysteresis of its own.} -40 -480 0 0 0.25 0.25 {}
+T {Each side has its own copy of IHYST = (VREFP - VREFN)/RH. The output steers one copy into
+the gate side of its input resistor and the other straight into its input pin, so the trip points
+sit at +/- IHYST*Rin and the width is 2*IHYST*Rin = Vs/2 from resistor ratios alone. Each OTA2
+output sinks one copy in either state. The preamplifier has no hysteresis of its own.} -40 -480 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -40 -260 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -40 260 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} 1400 80 0 0 {name=p3 lab=OUT}
 C {devices/iopin.sym} 620 200 0 0 {name=p4 lab=IBIAS}
-C {devices/iopin.sym} 360 -200 0 0 {name=p5 lab=IHYST}
+C {devices/iopin.sym} 360 -200 0 0 {name=p5 lab=IHYSTP}
+C {devices/iopin.sym} 360 200 0 0 {name=p8 lab=IHYSTN}
 C {devices/iopin.sym} -40 -380 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -40 -340 0 0 {name=p7 lab=VSS}
 T {input resistors} 60 -300 0 0 0.3 0.3 {}
@@ -64,13 +66,13 @@ C {devices/lab_pin.sym} 160 200 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 160 100 0 0 {name=l8 lab=VSS}
 T {steering} 300 -250 0 0 0.3 0.3 {}
 T {LVT, 4/0.35: the on switch drops
-30 mV, which the cascode of IHYST
-in the bias has room for} 390 -250 0 0 0.2 0.2 {}
+35 to 75 mV over the corners, which
+the cascodes in the bias have room for} 390 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -130 0 0 {name=MSW1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 130 2 1 {name=MSW2 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-N 360 -200 360 -160 {lab=IHYST}
+N 360 -200 360 -160 {lab=IHYSTP}
 N 360 -100 360 -40 {lab=GP}
-N 360 200 360 160 {lab=IHYST}
+N 360 200 360 160 {lab=IHYSTN}
 N 360 100 360 40 {lab=GN}
 N 300 -130 320 -130 {lab=OUTB}
 N 300 130 320 130 {lab=OUTD}
@@ -78,7 +80,6 @@ N 360 -130 380 -130 {lab=VDD}
 N 360 130 380 130 {lab=VDD}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l9 lab=OUTB}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l10 lab=OUTD}
-C {devices/lab_pin.sym} 360 200 0 0 {name=l11 lab=IHYST}
 C {devices/lab_pin.sym} 380 -130 0 1 {name=l12 lab=VDD}
 C {devices/lab_pin.sym} 380 130 0 1 {name=l13 lab=VDD}
 T {OUT high puts the current into GP} 230 -30 0 0 0.2 0.2 {}
@@ -327,3 +328,24 @@ N 1380 430 1440 430 {lab=VSS}
 N 1440 430 1500 430 {lab=VSS}
 N 1500 430 1560 430 {lab=VSS}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l60 lab=VSS}
+T {bypass} 560 470 0 0 0.3 0.3 {}
+T {as the steering switches: each side's copy goes
+straight into its input pin while its resistor is idle} 640 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 580 0 0 {name=MBP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 580 0 0 {name=MBN L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 580 580 600 580 {lab=OUTD}
+C {devices/lab_pin.sym} 580 580 0 0 {name=l80 lab=OUTD}
+N 640 550 640 530 {lab=IHYSTP}
+C {devices/lab_pin.sym} 640 530 0 1 {name=l81 lab=IHYSTP}
+N 640 610 640 630 {lab=INP}
+C {devices/lab_pin.sym} 640 630 0 1 {name=l82 lab=INP}
+N 640 580 660 580 {lab=VDD}
+C {devices/lab_pin.sym} 660 580 0 1 {name=l83 lab=VDD}
+N 780 580 800 580 {lab=OUTB}
+C {devices/lab_pin.sym} 780 580 0 0 {name=l84 lab=OUTB}
+N 840 550 840 530 {lab=IHYSTN}
+C {devices/lab_pin.sym} 840 530 0 1 {name=l85 lab=IHYSTN}
+N 840 610 840 630 {lab=INN}
+C {devices/lab_pin.sym} 840 630 0 1 {name=l86 lab=INN}
+N 840 580 860 580 {lab=VDD}
+C {devices/lab_pin.sym} 860 580 0 1 {name=l87 lab=VDD}

@@ -23,9 +23,9 @@ Release 0.2 closes the corners and mismatch on transistors and draws the first i
 | paisa_int1_core | xschem, drawn | the integrator core: paisa_ota, paisa_trim, R (XP to RXP, XN to RXN) and Rd (DP to SN, DN to SP), four 25 kΩ res_high_po_1p41 units each |
 | paisa_ota | xschem | two-stage Miller OTA, LVT NMOS input pair, nulling resistor, resistive-sensing CMFB; the output stage (OP, ON) and the feedback node (OUTP, OUTN) are separate pins |
 | paisa_trim | xschem | 19 fixed and 31 binary cap_mim_m3_1 units of 38.4 fF per side and a half-LSB unit, switched on the output side |
-| paisa_comp | xschem | input resistors Rin that carry the steered hysteresis current, so Δ = 2·IHYST·Rin; LVT preamp with a cross-coupled load below latch-up; output inverters |
+| paisa_comp | xschem | input resistors Rin and a copy of IHYST for each side, steered into the gate side of its own Rin or straight into its input pin, so Δ = 2·IHYST·Rin and OTA2 sees a constant load; LVT preamp with a cross-coupled load below latch-up; output inverters |
 | paisa_dac | xschem | four transmission gates to VREFP and VREFN with break-before-make drive and a float state |
-| paisa_bias | xschem | beta multiplier with start-up, mirrors, and the V/I that makes IHYST = (VREFP − VREFN)/RH with a cascoded copy |
+| paisa_bias | xschem | beta multiplier with start-up, mirrors, and the V/I that makes IHYST = (VREFP − VREFN)/RH with two cascoded copies (IHYSTP, IHYSTN) |
 | paisa_int | SPICE | the core, the input gates on the summing-node side and the reset gates; paisa_calpath holds Rcal, its charge-cancelling caps and park gates |
 | paisa_mod | SPICE | both integrators, comparator, kit flip-flop sampler, DACs, bias, kit glue gates, and the co-simulated calibration logic |
 | paisa_cal | SystemVerilog | calibration state machine, run inside the transistor testbenches through d_cosim and Verilator |
@@ -41,7 +41,7 @@ Every leaf cell is drawn in xschem, and its `.sch` is the source. The core is la
 | INP, INN | in | differential input, common mode 0.9 V, full scale ±Vs |
 | VREFP, VREFN, VCM | in | reference, 1.2 V, 0.6 V and 0.9 V, so Vs = 0.6 V |
 | CLK | in | 64 MHz sampler clock |
-| RST_N | in | active low; held low until 2 µs after VDD reaches 90%, and its release starts the calibration |
+| RST_N | in | active low; held low until VDD is within 1.7 to 1.9 V and for at least 2 µs after VDD reaches 90%, and its release starts the calibration |
 | MEAS | in | test: after CAL_DONE, repeats the seeks with the final code and then ramps v2 on DAC2 |
 | BS | out | bitstream, changes after the rising CLK edge; BS = 1 stands for +Vs |
 | T4 to T0, CAL_DONE | out | calibrated trim code and its flag |

@@ -92,11 +92,13 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **Output chatter from the steering switches' gate charge.** Each OUTB and OUTD edge pushed channel and overlap charge into the preamp's inputs, which sit behind 8.5 kΩ, against the decision and before the steered current had built, so OUT crossed mid-rail 3 to 5 times per trip. Half-size dummies on each input, gated by the opposite phase, take the charge back, and every trip gives one crossing. Doubling the steering switches to lower the IHYST node brought the chatter back, because the dummies then no longer cancelled, so the switches stay at 4/0.35 µm.
 
-**Steered current moves OTA2's state.** The 17.5 µA moves from one OTA2 output to the other at each trip, v2 jumps about 14 mV, and the integrator's state trails by 2.8 mV each half period. Splitting IHYST into two halves, each steered between the two ends of its own Rin, keeps OTA2's currents constant, but the split pair needs about 100 mV more than the IHYST node has, because the cascode's gate sits at the V/I's node near VREFP. This is still open.
+**Steered current moves OTA2's state.** The 17.5 µA moved from one OTA2 output to the other at each trip, v2 jumped about 14 mV, and the integrator's state trailed by 2.8 mV each half period. Splitting IHYST into two halves, each steered between the two ends of its own Rin, would keep OTA2's currents constant, but each half must then drop the full Δ/2 in Rin at twice the resistance. Instead each side now has its own full copy of IHYST from the bias block. The output steers one copy into the gate side of its Rin and the other straight into its input pin, which sits lower than the gate side, so the copies need no more room than the single current did. The hysteresis testbench reads the change of the differential input current across a trip: 0.03 µA at tt, against 35 µA by construction before.
 
-**IHYST cascode out of saturation at fast.** Read at all three common modes, the cascode's margin at the trips was −44 mV at fast. At 96/0.5 µm, with its replica at the same density, the worst fast seed reads −15.7 mV, and Δ is unchanged.
+**IHYST cascode out of saturation at fast.** Read at all three common modes, the cascode's margin at the trips was −44 mV at fast. At 96/0.5 µm, with its replica at the same density, the worst fast seed read −15.7 mV. The replica MR now runs at 3/4 of the cascodes' current density, so HC sits 13 to 56 mV above X, and the nominal margin at fast reads 32 mV, 16 mV more than before. At half the density the margin was 50 mV, but the copies, whose output resistance at L = 6 µm is low, lost up to 0.65% to their lower Vds and the copy at fast_hot_low_supply kept only 31 mV above its own Vdsat. At 3/4 they lose at most 0.36% (rc_low_cold) and keep 47 mV.
 
-**Hysteresis testbench.** Trip points read at the comparator pins were corrupted by kickback, which gave a false 2.4 mV offset. The differential was then read on the source side of a 5 kΩ source. With the new comparator the source is 200 Ω and 0.5 pF, like OTA2's closed-loop output, and the pins jump when the steered current moves, so each trip is read on the pins at the moment they start to jump, on 40 µs ramps.
+**IHYST too late at power-up.** The V/I's amplifier slewed its gate node, about 14 pF with the 48/12 µm pass device and copy and 4.7 pF of compensation, from VDD with a 4.7 µA tail. At slow IHYST came within 1% of its final value only 2.1 µs after VDD reached 90%, at the reset release, and in the cal run at slow with seed 5 the first seek tripped at v2 = −100 mV instead of −157 mV. The search's first decision went wrong, and the residual read 9.8%. The pass device and copies are now 24/6 µm, the compensation 3.2 pF and the tail 1.5 times larger, so both copies settle within 0.1% in 1.08 µs at slow (startup testbench, with its own row at 2 µs). Over 8 seeds at tt the mean of the two copies spreads over ±0.32%, against ±0.21% with the larger devices.
+
+**Hysteresis testbench.** Trip points read at the comparator pins were corrupted by kickback, which gave a false 2.4 mV offset. The differential was then read on the source side of a 5 kΩ source. With the resistor-ratio comparator the source is 200 Ω and 0.5 pF, like OTA2's closed-loop output. While one current was steered from pin to pin, the pins jumped at each trip, and the trip was read where they started to jump. With a copy for each side the pins no longer move, and the trip is read on the pins where OUT crosses mid-rail, on 40 µs ramps.
 
 ## Modulator
 
@@ -115,3 +117,7 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 **Residual of R2C2·Vs/Δ above 5%.** The search holds R2C2·Δ/Vs within −0.6 and +3.5%, but the cal testbench reads Δ 2 to 4% above the hysteresis testbench for the same seed, and the residual row reads up to −8.3%. In the loop the trip points do not move with the ramp slope, so the comparator delay is not the cause. OTA2's output common mode sits 20 to 37 mV above VCM, and the hysteresis testbench at a common mode of 0.93 V reads 305.7 mV against 301.4 mV at 0.9 V. That was attempt 1 of the residual row.
 
 **Residual above 5% at one seed, attempt 2.** With Δ a resistor ratio, Rcal centred and its charge cancelled, and the trim widened, 14 of 15 cal runs at tt, slow and fast read the residual within 0.21 and 4.1%. Slow seed 5 reads 9.8%: in its first seek after reset release the comparator fell at v2 = −100 mV instead of about −157 mV, which pulls the zero-slope Δ to 278.7 mV, and the search's own R2C2·Δ/Vs landed at −4.8%. The cause of that early trip is not found. IHYST settles within 1% only about 2.1 µs after VDD at slow, close to the reset release, and the steered current also moves OTA2's state at each trip. The row stands in the pending list with both attempts.
+
+**Trip points taken where v2 was not ramping.** The cal measurement took every comparator edge inside a seek as a trip point, at the slope of v2 over the 20 ns before it. Three kinds of edge are not trips at that slope. After a seek's count ends with v2 a few mV short of the upper trip, the step that the calibration path puts on v2 when the next phase starts can flip the comparator (slow, seed 2: 160.2 mV at −0.03 V/µs). The first seek of MEAS starts while v2 still moves at the running loop's 6 V/µs. A seek that starts near a trip ramps for only 12 ns, and its 20 ns slope read half the real one. These edges pulled the zero-slope fit of Δ by up to 4 mV. An edge now counts only if v2 ramped steadily over the 8 ns before it, inside the seek and at 0.5 V/µs at least, and known-answer tests cover each case. Read again with this measurement, the cal runs of attempt 2 move by −0.1 to +1.2 points, and slow seed 5 still reads 9.9%.
+
+**Residual, attempt 3.** With both IHYST copies settled within 0.1% 1.08 µs after VDD at slow, the step on OTA2 removed, the cascode replica at 3/4 density and the trip points read as above, the cal runs at tt, slow and fast with 5 seeds read the residual within −3.40 and +2.75% (tt −1.59 to +2.75, slow −3.40 to +2.03, fast −0.07 to +2.71), and the nominal runs 2.19, 1.24 and 2.78%. Δ in the loop reads 298.7 to 303.0 mV. At the crossings the residual reads 0.24% (rc_high_hot), 2.84% (rc_low_cold) and 3.09% (fast_hot_low_supply). These runs are `signoff sim signoff/paisa.toml cal --corner tt,slow,fast --samples 5` and `signoff sim signoff/paisa_crossings.toml cal` on the extracted core. The row is met, and it leaves the pending list.
