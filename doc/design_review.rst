@@ -257,7 +257,7 @@ A reader who had no part in it read the change that gives each comparator side i
    * - Q1
      - With the replica at half the cascodes' density, HC sat 29 to 71 mV above X, and the copies, at L = 6 µm, read 0.09 to 0.65% below the pass device's current at the trips (−0.63% at fast_hot_low_supply, −0.51% at rc_low_cold), against +0.06 to −0.21% before. The smaller devices also widen the seed spread of the copies' mean (σ 0.19 to 0.28% at fast_hot_low_supply, 0.27 to 0.45% at rc_low_cold).
      - medium
-     - The replica runs at 3/4 of the cascodes' density, which brings the loss to at most 0.36% (rc_low_cold; −0.04% at fast, −0.27% at fast_hot_low_supply) and keeps 32 mV of cascode margin at fast. The smaller devices stay, because the start-up time needs them. Their spread takes the worst of 60 seeds on the hysteresis testbench to 1.7% below 300 mV, beyond the ±1.25% that the plan budgets for Δ in the loop; the residual row, which that budget serves, holds with 1.6 points to spare.
+     - The replica runs at 3/4 of the cascodes' density, which brings the loss to at most 0.36% (rc_low_cold; −0.04% at fast, −0.27% at fast_hot_low_supply, in a deck of the bias block alone with the copies held at 1.06 V) and keeps 32 mV of cascode margin at fast. The smaller devices stay, because the start-up time needs them. Their spread takes the worst of 60 seeds on the hysteresis testbench to 1.7% below 300 mV, beyond the ±1.25% that the plan budgets for Δ in the loop; the residual row, which that budget serves, holds with 1.6 points to spare.
      - hyst with 20 seeds at tt, slow and fast: Δ 295.0 to 300.9 mV (297.1 to 300.4 mV before), the worst seed 1.7% low; cal at every corner with 5 seeds (Δ in the loop 298.7 to 303.0 mV, residual within 3.40%) and at the crossings (within 3.09%)
    * - Q2
      - IHYST follows VDD below its final value. With the references fixed, the copies read 0.7 to 3.0% low at 92% of VDD, which is where a 100 µs supply ramp stands 2 µs after 90% (before the change 0.3 to 2.5%). The start-up row judges only the 100 ns ramp.

@@ -94,9 +94,9 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **Steered current moves OTA2's state.** The 17.5 µA moved from one OTA2 output to the other at each trip, v2 jumped about 14 mV, and the integrator's state trailed by 2.8 mV each half period. Splitting IHYST into two halves, each steered between the two ends of its own Rin, would keep OTA2's currents constant, but each half must then drop the full Δ/2 in Rin at twice the resistance. Instead each side now has its own full copy of IHYST from the bias block. The output steers one copy into the gate side of its Rin and the other straight into its input pin, which sits lower than the gate side, so the copies need no more room than the single current did. The hysteresis testbench reads the change of the differential input current across a trip: 0.03 µA at tt, against 35 µA by construction before.
 
-**IHYST cascode out of saturation at fast.** Read at all three common modes, the cascode's margin at the trips was −44 mV at fast. At 96/0.5 µm, with its replica at the same density, the worst fast seed read −15.7 mV. The replica MR now runs at 3/4 of the cascodes' current density, so HC sits 13 to 56 mV above X, and the nominal margin at fast reads 32 mV, 16 mV more than before. At half the density the margin was 50 mV, but the copies, whose output resistance at L = 6 µm is low, lost up to 0.65% to their lower Vds and the copy at fast_hot_low_supply kept only 31 mV above its own Vdsat. At 3/4 they lose at most 0.36% (rc_low_cold) and keep 47 mV.
+**IHYST cascode out of saturation at fast.** Read at all three common modes, the cascode's margin at the trips was −44 mV at fast. At 96/0.5 µm, with its replica at the same density, the worst fast seed read −15.7 mV. The replica MR now runs at 3/4 of the cascodes' current density, so HC sits 13 to 56 mV above X, and the nominal margin at fast reads 32 mV, 16 mV more than before. At half the density the margin was 50 mV, but the copies, whose output resistance at L = 6 µm is low, lost up to 0.65% to their lower Vds and the copy at fast_hot_low_supply kept only 31 mV above its own Vdsat. At 3/4 they lose at most 0.36% (rc_low_cold) in a deck of the bias block alone with its copies held at 1.06 V, and keep 47 mV at the trips in the crossings run of the hysteresis testbench.
 
-**IHYST too late at power-up.** The V/I's amplifier slewed its gate node, about 14 pF with the 48/12 µm pass device and copy and 4.7 pF of compensation, from VDD with a 4.7 µA tail. At slow IHYST came within 1% of its final value only 2.1 µs after VDD reached 90%, at the reset release, and in the cal run at slow with seed 5 the first seek tripped at v2 = −100 mV instead of −157 mV. The search's first decision went wrong, and the residual read 9.8%. The pass device and copies are now 24/6 µm, the compensation 3.2 pF and the tail 1.5 times larger, so both copies settle within 0.1% in 1.08 µs at slow (startup testbench, with its own row at 2 µs). Over 8 seeds at tt the mean of the two copies spreads over ±0.32%, against ±0.21% with the larger devices, and Δ over 20 seeds at tt, slow and fast reads 295.0 to 300.9 mV, against 297.1 to 300.4 mV before (clean-clone runs).
+**IHYST too late at power-up.** The V/I's amplifier slewed its gate node, about 14 pF with the 48/12 µm pass device and copy and 4.7 pF of compensation, from VDD with a 4.7 µA tail. At slow IHYST came within 1% of its final value only 2.1 µs after VDD reached 90%, at the reset release, and in the cal run at slow with seed 5 the first seek tripped at v2 = −100 mV instead of −157 mV. The search's first decision went wrong, and the residual read 9.8%. The pass device and copies are now 24/6 µm, the compensation 3.2 pF and the tail 1.5 times larger, so both copies settle within 0.1% in 1.08 µs at slow (startup testbench, with its own row at 2 µs). In a deck of the bias block alone, over 8 seeds at tt, the mean of the two copies spreads over ±0.32%, against ±0.21% with the larger devices, and Δ over 20 seeds at tt, slow and fast reads 295.0 to 300.9 mV, against 297.1 to 300.4 mV before (clean-clone runs).
 
 **Hysteresis testbench.** Trip points read at the comparator pins were corrupted by kickback, which gave a false 2.4 mV offset. The differential was then read on the source side of a 5 kΩ source. With the resistor-ratio comparator the source is 200 Ω and 0.5 pF, like OTA2's closed-loop output. While one current was steered from pin to pin, the pins jumped at each trip, and the trip was read where they started to jump. With a copy for each side the pins no longer move, and the trip is read on the pins where OUT crosses mid-rail, on 40 µs ramps. On these ramps the output lingers about 30 ns near mid-rail, and with the testbench's 4 ns time step one run in 63 of the clean-clone run (tt, seed 19, VCM + 50 mV) showed a 40 mV dip there and counted three crossings. Run again with a 0.2 ns step, the same case crosses once, so the count is left as printed and no row judges it.
 
