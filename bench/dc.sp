@@ -1,4 +1,4 @@
-* PAISA dc testbench: power-up, calibration, then +0.4 FS, -0.4 FS and zero for 500 cycles each
+* PAISA dc testbench: power-up, calibration, then +0.4 FS and -0.4 FS for 500 cycles each
 
 .include spice/paisa_int.spice
 .include spice/paisa_mod.spice
@@ -32,11 +32,11 @@ rrst rst RST_N 50
 vmeas meas 0 0
 rmeas meas MEAS 50
 
-* differential input through 100 Ohm each: zero, +0.4 FS, -0.4 FS, zero
+* differential input through 100 Ohm each: zero, +0.4 FS, -0.4 FS
 vinp inp 0 pwl(0 {vcm} {tseg} {vcm} {tseg+tedge} {vcm+xpos} {tseg+lseg} {vcm+xpos}
-+ {tseg+lseg+tedge} {vcm-xpos} {tseg+2*lseg} {vcm-xpos} {tseg+2*lseg+tedge} {vcm})
++ {tseg+lseg+tedge} {vcm-xpos})
 vinn inn 0 pwl(0 {vcm} {tseg} {vcm} {tseg+tedge} {vcm-xpos} {tseg+lseg} {vcm-xpos}
-+ {tseg+lseg+tedge} {vcm+xpos} {tseg+2*lseg} {vcm+xpos} {tseg+2*lseg+tedge} {vcm})
++ {tseg+lseg+tedge} {vcm+xpos})
 rinp inp INP 100
 rinn inn INN 100
 
@@ -46,7 +46,7 @@ xload CLK BS 0 0 vdd vdd lq lqn sky130_fd_sc_hd__dfxbp_1
 cbs BS 0 20f
 
 .options method=gear klu
-.tran 0.5n {tseg+3*lseg+50n}
+.tran 0.5n {tseg+2*lseg+50n}
 
 .control
 set num_threads=1

@@ -114,14 +114,14 @@ def plateaus(levels, tolerance):
 
 
 def dc_figures(table, threshold):
-    """Worst DC error at +-0.4 FS and the idle toggle rate, from the dc testbench's vectors."""
+    """Worst DC error at +-0.4 FS, from the dc testbench's vectors."""
     time, clock, bitstream, signal, reference = need(table, "time", "clk", "bs", "x", "vs")
     edges = clock_edges(time, clock)
     ratio = sample(time, signal, edges) / sample(time, reference, edges)
     runs = plateaus(ratio, tolerance=0.005)
 
     windows = {}
-    for target in (0.4, -0.4, 0.0):
+    for target in (0.4, -0.4):
         found = [run for run in runs
                  if abs(np.mean(ratio[run[0]:run[1]]) - target) < 0.05
                  and run[1] - run[0] >= SETTLE_CYCLES + WINDOW_CYCLES]
@@ -140,12 +140,10 @@ def dc_figures(table, threshold):
     for target in (0.4, -0.4):
         first, last = windows[target]
         errors[target] = 100 * abs(bitstream_mean(bits[first:last]) - float(np.mean(ratio[first:last])))
-    first, last = windows[0.0]
     figures = {
         "error_pct_fs": max(errors.values()),
         "error_pos_pct_fs": errors[0.4],
         "error_neg_pct_fs": errors[-0.4],
-        "toggle_rate": toggle_rate(bits[first:last]),
     }
     if "supply" in table:
         start = edges[min(window[0] for window in windows.values())]

@@ -51,6 +51,17 @@ module paisa_cal #(
 
   assign reset_n = reset_sync[1];
 
+  // MEAS is a test pin from outside the clock domain, so it also passes two flip-flops before the
+  // state machine, or a change near an edge could move the state without the measuring flag.
+  logic [1:0] meas_sync;
+  logic meas;
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) meas_sync <= 2'b00;
+    else meas_sync <= {meas_sync[0], MEAS};
+
+  assign meas = meas_sync[1];
+
   // next state
   always_comb begin
     state_next = state;
@@ -101,7 +112,7 @@ module paisa_cal #(
 
       DONE: begin
         count_next = '0;
-        if (MEAS) begin
+        if (meas) begin
           state_next = SEEK_UP;
           measuring_next = 1'b1;
         end
@@ -113,7 +124,7 @@ module paisa_cal #(
     endcase
 
     // leaving the test sequence
-    if (measuring && !MEAS) begin
+    if (measuring && !meas) begin
       state_next = DONE;
       measuring_next = 1'b0;
       count_next = '0;

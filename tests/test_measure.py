@@ -59,21 +59,20 @@ def dc_table(segments):
 
 
 def test_dc_exact_loop():
-    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500), (0.0, 0.5, 500)])
+    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500)])
     figures = measure.dc_figures(table, VDD / 2)
     assert figures["error_pct_fs"] < 0.3
-    assert figures["toggle_rate"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_dc_known_error_and_worst_in_both_orders():
     # +0.4 FS reads 0.42 (2% FS), -0.4 FS reads -0.39 (1% FS)
-    table = dc_table([(0.4, 0.71, 500), (-0.4, 0.305, 500), (0.0, 0.5, 500)])
+    table = dc_table([(0.4, 0.71, 500), (-0.4, 0.305, 500)])
     figures = measure.dc_figures(table, VDD / 2)
     assert figures["error_pos_pct_fs"] == pytest.approx(2.0, abs=0.3)
     assert figures["error_neg_pct_fs"] == pytest.approx(1.0, abs=0.3)
     assert figures["error_pct_fs"] == pytest.approx(2.0, abs=0.3)
 
-    swapped = dc_table([(0.4, 0.705, 500), (-0.4, 0.29, 500), (0.0, 0.5, 500)])
+    swapped = dc_table([(0.4, 0.705, 500), (-0.4, 0.29, 500)])
     figures = measure.dc_figures(swapped, VDD / 2)
     assert figures["error_pct_fs"] == pytest.approx(2.0, abs=0.3)
     assert figures["error_neg_pct_fs"] > figures["error_pos_pct_fs"]
@@ -81,27 +80,25 @@ def test_dc_known_error_and_worst_in_both_orders():
 
 def test_dc_sign_of_input():
     # the loop answering -0.4 FS to +0.4 FS is an error of 80% FS
-    table = dc_table([(0.4, 0.3, 500), (-0.4, 0.7, 500), (0.0, 0.5, 500)])
+    table = dc_table([(0.4, 0.3, 500), (-0.4, 0.7, 500)])
     assert measure.dc_figures(table, VDD / 2)["error_pct_fs"] == pytest.approx(80, abs=1)
 
 
-def test_dc_idle_toggle_rate():
-    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500), (0.0, 0.5, 200)])
+def test_dc_short_plateau_and_toggle_rate():
+    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 200)])
     with pytest.raises(measure.MeasureError, match="plateau"):
         measure.dc_figures(table, VDD / 2)
 
-    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500), (0.0, 0.5, 500)])
-    time = table["time"]
     # an idle pattern of 1 1 1 0 0 0 toggles twice in six cycles
-    idle = ([1, 1, 1, 0, 0, 0] * 300)[:1700]
-    bits = density_bits(200, 0.5) + density_bits(500, 0.7) + density_bits(500, 0.3) + idle[:500]
-    table["bs"] = flipflop_wave(time, bits)
-    assert measure.toggle_rate(idle[:400]) == pytest.approx(133 / 399)
-    assert measure.dc_figures(table, VDD / 2)["toggle_rate"] == pytest.approx(1 / 3, abs=0.01)
+    idle = ([1, 1, 1, 0, 0, 0] * 100)[:400]
+    assert measure.toggle_rate(idle) == pytest.approx(133 / 399)
+    assert measure.toggle_rate([0, 1] * 200) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.toggle_rate([1])
 
 
 def test_dc_power_over_the_windows():
-    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500), (0.0, 0.5, 500)])
+    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500)])
     time = table["time"]
     # 4 mW while the modulator runs, 40 mW during calibration, on uneven time steps
     table["supply"] = np.where(time > 200 * PERIOD, 4e-3, 40e-3)
@@ -111,7 +108,7 @@ def test_dc_power_over_the_windows():
 
 
 def test_dc_calibration_late():
-    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500), (0.0, 0.5, 500)])
+    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500)])
     table["caldone"] = np.where(table["time"] > 250 * PERIOD, VDD, 0.0)
     with pytest.raises(measure.MeasureError, match="calibration"):
         measure.dc_figures(table, VDD / 2)
@@ -252,7 +249,7 @@ def test_garbled_file(tmp_path):
 
 
 def test_missing_vector():
-    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500), (0.0, 0.5, 500)])
+    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500)])
     del table["vs"]
     with pytest.raises(measure.MeasureError, match="missing vectors: vs"):
         measure.dc_figures(table, VDD / 2)

@@ -28,6 +28,16 @@ module paisa_cal_reset_tb;
     bs <= #0.3 lfsr[0];
   end
 
+  // Any unknown output from the first reset on is counted, including one that lasts less than a
+  // clock cycle and so falls between the sampled checks.
+  logic watching = 0;
+  int unknown_events = 0;
+  always @(outputs or watching)
+    if (watching && $isunknown(outputs)) begin
+      unknown_events++;
+      $display("FAIL at %0t: unknown output (outputs %b)", $time, outputs);
+    end
+
   task automatic check(input logic condition, input string what);
     if (condition) passed++;
     else begin
@@ -45,6 +55,7 @@ module paisa_cal_reset_tb;
   initial begin
     // reset without a clock, from an unknown level at power-up
     rst_n = 0;
+    #0.001 watching = 1;
     #1 check_reset_values("reset before the clock");
 
     clock_on = 1;
@@ -64,6 +75,9 @@ module paisa_cal_reset_tb;
     rst_n = 1;
     repeat (200) @(negedge clk) check(!$isunknown(outputs), "after the second reset: no unknown output");
 
+    watching = 0;
+    if (unknown_events == 0) passed++;
+    else failed++;
     $display("%0d passed, %0d failed", passed, failed);
     if (failed > 0) $fatal(1, "paisa_cal_reset_tb failed");
     $finish;

@@ -1,0 +1,12 @@
+# Port budgets against the built tree, then the timing repair that the flow skipped
+set ::clock_tree_built 1
+source $::env(PAISA_CAL_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+
+set result [catch { detailed_placement } message]
+if { $result != 0 } {
+  error "detailed placement after timing repair failed: $message"
+}
+check_placement -verbose

@@ -121,3 +121,9 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 **Trip points taken where v2 was not ramping.** The cal measurement took every comparator edge inside a seek as a trip point, at the slope of v2 over the 20 ns before it. Three kinds of edge are not trips at that slope. After a seek's count ends with v2 a few mV short of the upper trip, the step that the calibration path puts on v2 when the next phase starts can flip the comparator (slow, seed 2: 160.2 mV at −0.03 V/µs). The first seek of MEAS starts while v2 still moves at the running loop's 6 V/µs. A seek that starts near a trip ramps for only 12 ns, and its 20 ns slope read half the real one. These edges pulled the zero-slope fit of Δ by up to 4 mV. An edge now counts only if v2 ramped steadily over the 8 ns before it, inside the seek and at 0.5 V/µs at least, and known-answer tests cover each case. Read again with this measurement, the cal runs of attempt 2 move by −0.1 to +1.2 points, and slow seed 5 still reads 9.9%.
 
 **Residual, attempt 3.** With both IHYST copies settled within 0.1% 1.08 µs after VDD at slow, the step on OTA2 removed, the cascode replica at 3/4 density and the trip points read as above, the cal runs at tt, slow and fast with 5 seeds read the residual within −3.40 and +2.75% (tt −1.59 to +2.75, slow −3.40 to +2.03, fast −0.07 to +2.71), and the nominal runs 2.19, 1.24 and 2.78%. Δ in the loop reads 298.7 to 303.0 mV. At the crossings the residual reads 0.24% (rc_high_hot), 2.84% (rc_low_cold) and 3.09% (fast_hot_low_supply). These runs are `signoff sim signoff/paisa.toml cal --corner tt,slow,fast --samples 5` and `signoff sim signoff/paisa_crossings.toml cal` on the extracted core. The row is met, and it leaves the pending list.
+
+## Loop model and logic
+
+**The model's parameter file was ignored.** The first model read its parameter names through a `case` on a string, which Icarus evaluates wrongly at run time, so every line fell through and the model ran with zeros: the search stopped at code 0 and the tone gave 9.5 dB with no error. The names now go through an if-chain, an unknown name stops the run, and the file must hold each of the 25 names.
+
+**MEAS entered the state machine unsynchronised.** The flow's timing run showed MEAS reaching the next-state logic straight from its pin. A change of MEAS near a clock edge in DONE could move the state to the first seek while the measuring flag stayed low, so the logic would run one more step at bit 0 and overwrite TRIM[0]. MEAS now passes two flip-flops, as RST_N does, and the logic bench allows for the two cycles of latency.
