@@ -12,7 +12,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist layout layout-plot cosim logic flow model-corners sim spectrum review crossings check test signoff clean
+.PHONY: all netlist layout layout-plot cosim logic flow model-corners sim spectrum plots datasheet review crossings check test signoff clean
 
 all: netlist cosim layout
 
@@ -83,6 +83,20 @@ build/spectrum.toml: signoff/paisa.toml
 spectrum: all build/spectrum.toml
 	signoff sim build/spectrum.toml spectrum --corner tt --out build/spectrum | tee build/spectrum.log
 	cp build/spectrum/spec/spectrum/tt/spectrum.png doc/spectrum_transistor.png
+
+# plots: the loop model's spectrum, SNDR against level and calibration trace at tt for the datasheet,
+# nine model runs two at a time (about three minutes); RUN labels the run in the captions
+plots:
+	@test -n "$(RUN)" || (echo 'make plots needs RUN="label of this run"'; exit 1)
+	$(PYTHON) tools/plot_model.py --params model/corners/tt.txt --corner tt --run "$(RUN)"
+
+# datasheet: doc/datasheet.md from its template, the values of the last make check and the model plots;
+# RUN labels the make check run that left build/signoff/
+datasheet:
+	@test -n "$(RUN)" || (echo 'make datasheet needs RUN="label of the make check run"'; exit 1)
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" \
+	  --params tt=model/corners/tt.txt --params slow=model/corners/slow.txt --params fast=model/corners/fast.txt \
+	  build/signoff/paisa build/signoff/paisa_int1
 
 # review: runs for the design review's findings at tt, each under its own name so that the two runs
 # keep their folders (R3: v2 starts at a rail, R5: +0.4 FS held at the input during calibration)

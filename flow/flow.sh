@@ -2,6 +2,10 @@
 # Calibration logic through the stock sky130hd flow, then its violations and slack
 set -eu
 
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export FLOW_HOME PDK_ROOT
+
 root=$(pwd)
 flow_dir=$root/flow
 run=${SIGNOFF_DIR:-$root/build/flow}

@@ -21,7 +21,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, monotonic=True):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -43,7 +43,7 @@ def read_table(path):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two time points")
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
+    if monotonic and np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time is not monotonic")
     return {name: data[:, index] for index, name in enumerate(header)}
 

@@ -9,6 +9,8 @@ import sys
 
 import numpy as np
 
+import paisa_measure as measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
 STANDARD_CELLS = ["clkbuf_4", "dfxbp_1", "buf_4", "buf_2", "xor2_1"]
@@ -47,30 +49,14 @@ class ParamError(Exception):
 # ngspice output
 
 def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise ParamError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if len(header) < 2:
-            raise ParamError(f"{path}: no vector names in the first line")
-        rows = []
-        for number, line in enumerate(handle, 2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise ParamError(f"{path}:{number}: {len(fields)} fields, the header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise ParamError(f"{path}:{number}: not a number") from None
-    if len(rows) < 2:
-        raise ParamError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
+    """Columns of an ngspice wrdata file; a DC sweep's first column may repeat, so it need not rise."""
+    try:
+        table = measure.read_table(path, monotonic=False)
+    except measure.MeasureError as error:
+        raise ParamError(str(error)) from None
+    if not all(np.all(np.isfinite(values)) for values in table.values()):
         raise ParamError(f"{path}: a value is not finite")
-    return {name: data[:, index] for index, name in enumerate(header)}
+    return table
 
 
 def column(table, name):

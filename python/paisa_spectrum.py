@@ -29,7 +29,8 @@ def plot(bits, path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    power = paisa_sndr.spectrum(2.0 * np.asarray(bits) - 1.0, WINDOW)
+    # a full-scale sine reads 0 dBFS
+    power = 4 * paisa_sndr.spectrum(2.0 * np.asarray(bits) - 1.0, WINDOW)
     frequency = np.arange(len(power)) * paisa_sndr.FS / len(bits)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-20), linewidth=0.6)

@@ -127,3 +127,5 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 **The model's parameter file was ignored.** The first model read its parameter names through a `case` on a string, which Icarus evaluates wrongly at run time, so every line fell through and the model ran with zeros: the search stopped at code 0 and the tone gave 9.5 dB with no error. The names now go through an if-chain, an unknown name stops the run, and the file must hold each of the 25 names.
 
 **MEAS entered the state machine unsynchronised.** The flow's timing run showed MEAS reaching the next-state logic straight from its pin. A change of MEAS near a clock edge in DONE could move the state to the first seek while the measuring flag stayed low, so the logic would run one more step at bit 0 and overwrite TRIM[0]. MEAS now passes two flip-flops, as RST_N does, and the logic bench allows for the two cycles of latency.
+
+**Idle toggle rate of the model, attempt 1.** The model's idle run at the transistors' code and from their state toggles 3.3, 6.7 and 9.5% faster than the transistors at tt, slow and fast, so the agreement row misses at slow and fast. Its comparator half-period is 4 to 10 ns shorter. The comparator's delay and trip points in the loop agree with the block run, and R1C1 fitted from the transistors' v1 agrees within 0.7%, but R2C2 fitted from their v2 reads 2.5 to 3.2% above the block run's figure at 1 MHz. The row stands in the pending list with these figures.

@@ -1,0 +1,103 @@
+# PAISA datasheet
+
+PAISA is a fully differential, second-order, continuous-time sigma-delta modulator for SKY130 at 1.8 V, built as the baseband ADC of one I or Q channel of a sub-GHz IoT receiver. It is aimed at 58 dB SNDR in a 250 kHz band, and it calibrates its own integrators at power-up.
+
+## Operation
+
+Two active-RC integrators feed a comparator with hysteresis, a kit flip-flop samples the comparator at fs = 64 MHz, and the sampled bit BS drives a single-bit resistor DAC into each integrator. The comparator and the second integrator form a relaxation loop. v2 ramps up and down across the two trip points, which are Δ = Vs/2 = 300 mV apart, and the input moves the duty cycle of that oscillation. The loop therefore carries the signal as pulse widths at a natural rate of fmax = w2·Vs/(2Δ) = 8 MHz, and the sampler quantises those widths in time. Because one bit is enough, the integrators only have to track 8 MHz while the sampler resolves time at 64 MHz.
+
+Full scale is set by the reference, Vs = VREFP − VREFN = 0.6 V differential. BS = 1 stands for +Vs, so the mean of 2·BS − 1 over a window equals the input divided by Vs. For example, a DC input of +0.24 V (+0.4 FS) gives about 70% ones.
+
+Each comparator input has a series resistor Rin and its own copy of IHYST = (VREFP − VREFN)/RH, which the output steers either through Rin or straight into the input pin. The trip width is then Δ = 2·IHYST·Rin, which follows Vs through a resistor ratio alone. The comparator's own offset shifts both trip points together and leaves Δ unchanged.
+
+The time constants R1C1 and R2C2 spread with process and temperature, and they set fmax against Δ. We therefore build both integrating capacitors from a 5-bit trim array of 38.4 fF cap_mim_m3_1 units (19 fixed and 31 in binary-weighted groups per side, plus a half-LSB unit), which spans about ±40% around its centre. When RST_N is released, the calibration logic runs a binary search from code 16, most significant bit first. In each of the five steps it disconnects the input and the signal DACs, drives the second integrator from a calibration resistor Rcal, seeks the comparator's upper and then lower trip point, and ramps v2 up for exactly 8 clock cycles. If the comparator has reached the upper trip by the end of the ramp, the RC product is short and the trial bit is kept. Because the search compares R2C2 with Δ directly, the comparator's offset cancels. The offset of OTA1 is not corrected, and it is listed below. CAL_DONE rises when the search is complete, and from then on BS carries the conversion.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| INP, INN | in | differential input, common mode 0.9 V, full scale ±Vs |
+| VREFP, VREFN, VCM | in | references, 1.2 V, 0.6 V and 0.9 V |
+| CLK | in | sampler clock, 64 MHz |
+| RST_N | in | active-low reset; its release starts the calibration |
+| MEAS | in | test mode; after CAL_DONE, repeats the calibration ramps with the final code and then ramps v2 on DAC2, so the residual of R2C2 can be measured |
+| BS | out | bitstream, changes after the rising CLK edge |
+| T4 to T0 | out | calibrated trim code |
+| CAL_DONE | out | asserted when the calibration is complete |
+| VDD, VSS | supply | one supply for the analog blocks and the logic |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.7 | 1.8 | 1.9 | V |
+| Temperature | −40 | 27 | 85 | °C |
+| VREFP | | 1.2 | | V |
+| VREFN | | 0.6 | | V |
+| VCM and input common mode | | 0.9 | | V |
+| Differential input, full scale | −0.6 | | 0.6 | V |
+| CLK frequency | | 64 | | MHz |
+| RST_N low after VDD reaches 90% | 2 | | | µs |
+
+RST_N must stay low until VDD is inside its range and for at least 2 µs after VDD reaches 90%, because the first calibration step needs the bias and the hysteresis current settled.
+
+## Electrical characteristics
+
+<!-- generated: run -->
+<!-- end of generated run -->
+
+Every row below is judged by `signoff` against the specification's limit. The corners are tt (1.8 V, 27 °C), slow (ss, res and cap high, 1.7 V, −40 °C) and fast (ff, res and cap low, 1.9 V, 85 °C). Where a corner ran fixed-seed mismatch samples, the cell gives the range and, in parentheses, the number of runs. A blank cell means that the row is not judged at that corner, and a stretch row gates nothing.
+
+The Source column says where each figure comes from:
+
+| Source | Meaning |
+|---|---|
+| model | the real-number loop model in Icarus, with its parameters from the block testbenches at the same corner; the logic's testbench also runs around this model |
+| schematic | whole-circuit testbenches in ngspice, with the drawn core extracted in both integrators and every other cell from its schematic (junction areas and estimated wire loads) |
+| extracted | the drawn core alone, extracted from its layout, or the calibration logic after the OpenROAD flow, timed with its extracted parasitics |
+
+The whole circuit (`signoff/paisa.toml`):
+
+<!-- generated: characteristics paisa -->
+<!-- end of generated characteristics paisa -->
+
+The drawn core of the first integrator, extracted (`signoff/paisa_int1.toml`):
+
+<!-- generated: characteristics paisa_int1 -->
+<!-- end of generated characteristics paisa_int1 -->
+
+## Offset
+
+The first integrator has a noise gain of 2 for OTA1's input offset, so the input-referred offset of the modulator is twice OTA1's offset. The calibration measures R2C2 against Δ with the input disconnected and leaves this offset alone, which is why the two columns agree. The table gives the nominal systematic part, taken from the model's parameter file of each corner, which the block testbenches write from the corner's nominal run. No mismatch run of the offset is given here.
+
+<!-- generated: offset -->
+<!-- end of generated offset -->
+
+## Power
+
+<!-- generated: power -->
+<!-- end of generated power -->
+This is the mean VDD power of the dc testbench while the modulator converts. It excludes the bench's reference and clock sources, and also the calibration logic, which is co-simulated and draws no current in ngspice. Power by block is not measured yet.
+
+## Model plots
+
+The loop model (`model/paisa_loop.sv`) runs in Icarus together with the calibration logic itself (`rtl/paisa_cal.sv`), and every plot below starts with a calibration at power-up. Its input noise is the in-band noise of a `.noise` run of the first integrator, which is an estimate because ngspice has no periodic noise analysis. `make plots` runs `tools/plot_model.py`, which writes the three plots into `doc/` with a summary in `doc/model_plots.json`, and the captions below are taken from that summary. The spectrum and the SNDR use 32768 bits with a Blackman-Harris window, and the tone sits in bin 41 (80 kHz).
+
+<!-- generated: model plots -->
+<!-- end of generated model plots -->
+
+In the calibration plot the dashed lines are the comparator's trip points from the parameter file and the green line marks CAL_DONE. Each step shows the seek to the upper trip (skipped after a kept bit), the seek down to the lower trip, and the 8-cycle ramp that decides the bit.
+
+## Transistor spectrum
+
+`make spectrum` runs the modulator on transistors at tt, with the drawn core extracted, from power-up through calibration into a −6 dBFS tone of 7 periods in 8192 sampler cycles. `python/paisa_spectrum.py` takes the SNDR of those 8192 bits with a Hann window and writes the plot, which is copied to `doc/spectrum_transistor.png`. The record is a quarter as long as the model's, which makes its SNDR a coarser estimate. The run takes about an hour and is not part of CI.
+
+<!-- make spectrum: plot, SNDR, code, date and command of the recorded run -->
+No run of `make spectrum` is recorded for this release yet.
+<!-- end of make spectrum -->
+
+## Layout
+
+The first integrator's core (OTA1 with its CMFB, R1, R1d and the trim array) is drawn by `layout/paisa_int1_core.tcl` and measures 261.5 × 155.3 µm. `make layout-plot` runs `tools/plot_layout.py` on the GDS of `make layout` to write the plot below.
+
+![The drawn core of the first integrator, from the GDS of make layout](paisa_int1_layout.png)
