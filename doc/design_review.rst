@@ -276,3 +276,50 @@ A reader who had no part in it read the change that gives each comparator side i
      - none
 
 Found sound by the same reading: each input pin sinks one copy in either state (IN·Rin and IP·Rin read 149.51 mV before each trip at tt); the old comparator reads 34.9 µA in the input-step figure and the new one 0.02 to 0.31 µA, so the figure catches K2; at 5 V/µs the gate difference never goes against the decision within 3 ns of OUT crossing, at rc_high_hot, slow and fast_hot_low_supply, and every trip gives one crossing at every corner and seed that was run; the steering and bypass switches overlap on OUT rising and leave both copies off for 100 to 135 ps on OUT falling, when each node rises 140 to 160 mV and gives its charge to a pin or to common mode; with RST_N low and v2 at zero the state is held by ±150 mV with both copies saturated; OTA2's output common mode stays within 17.6 mV of VCM; the V/I loop has 56.9 to 65.8° of phase margin and 10.5 to 12.3 dB of gain margin; both copies settle within 0.1% in 485 to 1081 ns, where the cells before the change read 2155 ns at slow, so the start-up row fails them as it should.
+
+Review of the loop model, the logic testbench and the flow
+-----------------------------------------------------------
+
+A reader who had no part in them read the loop model, its block decks and command testbench, the logic testbench around the model, the flow and the two new planted faults. They ran the model alone in Icarus at each corner's parameters (with and without its noise, over seeds, and with one parameter moved at a time), a copy of the logic testbench aimed beyond the trim range, and the flow's timing script on the routed result with a tighter slew limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M1
+     - The agreement row compared a model with seeded input noise against a transistor transient, in which ngspice's devices make no noise. At tt, seeds 1 to 30 gave 0.01 to 8.18%, and at fast 8 of 20 seeds failed, so the row's verdict was set by one noise draw. Without noise the model reads 0.1529 and 0.1579 at tt and fast, exactly the transistors' rates.
+     - serious
+     - The model's idle run goes without noise (``+noise=0``), and the tone run keeps it. Slow still reads 0.1604 against 0.1504 (6.65%), and that miss stays in the pending list.
+     - model at tt, slow and fast in ``make check``
+   * - M2
+     - The 400-cycle toggle rate hardly moves for a model that is clearly wrong, because the idle limit cycle snaps to runs of 6 and 7 cycles: Δ +20% reads 3.29%, R2C2 ×1.2 4.93%, and a doubled comparator delay 0.01%.
+     - medium
+     - None yet. The locked row stays as it is. A bit-by-bit agreement or a run-length figure would be a row of the project's own, which this release does not add.
+     - none
+   * - M3
+     - The Rcal fault reruns the whole model testbench at every corner, about 12 core-minutes of transistor idle run each, which the SNDR row does not need.
+     - medium
+     - None. Both figures must come from the one ``model`` testbench, so the fault costs the idle runs too. The idle run is shortened to 650 cycles after reset release, and the closing note records the wall time of a whole CI run.
+     - whole CI run
+   * - M4
+     - The flow's violation count left out slew, capacitance and fanout violators, which the timing script printed but never counted. With a 0.12 ns slew limit it listed nine or more slew violations and still gave ``violations = 0``.
+     - minor
+     - The timing script counts them at slow and fast, and ``flow.violations`` adds them.
+     - flow in ``make check``
+   * - M5
+     - The logic testbench aimed only at codes 0 to 31, so the longest search, which comes with a part beyond the trim range, was never checked. Aimed 5 codes below code 0 a search takes 167 cycles.
+     - minor
+     - Parts aimed two codes beyond either end are added, with the pinned code and the cycle limit checked (146 cycles at each corner). The crossings land within codes 2 to 24, so no part in the specification's ranges is beyond the range.
+     - logic in ``make check``
+   * - M6
+     - The model holds two figures of its own (the reset gate's 2 ns on C2 and the sampler's 0.3 ns towards the logic), and its linear map of R2C2 against code puts code 16 0.4% below the block run.
+     - minor
+     - The model's header names both figures and the map's error. Neither moves a figure of a row.
+     - none
+
+Found sound by the same reading: the loop's polarities and the model's offset terms against the modulator's netlist; each parameter's measurement against its use in the model; the SNDR's band, window and bins, and the tone at −6.03 dBFS; the idle window's alignment; the logic fault's failures (codes one low); the logic testbench's handling of a missing summary, a time-out and a compile error; setup at slow and hold at fast, the derate in the SDC, and the two-flop synchronisers on RST_N and MEAS.

@@ -61,7 +61,14 @@ setup=$(last_number 'setup_slack_ns = \(-*[0-9.][0-9.]*\)$' "$run/timing_slow.lo
 hold=$(last_number 'hold_slack_ns = \(-*[0-9.][0-9.]*\)$' "$run/timing_fast.log")
 [ -n "$hold" ] || fail "no hold slack in $run/timing_fast.log"
 
-echo "routing DRC $drc, antenna nets $antenna, unrouted nets $unrouted"
-echo "violations = $((drc + antenna + unrouted))"
+electrical=0
+for corner in slow fast; do
+  count=$(last_number 'electrical = \([0-9][0-9]*\)$' "$run/timing_$corner.log")
+  [ -n "$count" ] || fail "no slew, capacitance and fanout count in $run/timing_$corner.log"
+  electrical=$((electrical + count))
+done
+
+echo "routing DRC $drc, antenna nets $antenna, unrouted nets $unrouted, slew, capacitance and fanout $electrical"
+echo "violations = $((drc + antenna + unrouted + electrical))"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"

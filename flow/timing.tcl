@@ -49,6 +49,9 @@ check_setup -verbose
 report_checks -path_delay max -group_path_count 3 -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -group_path_count 3 -fields {slew cap input_pins} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] \
+  + [sta::max_fanout_violation_count]}]
+puts "electrical = $electrical"
 
 # setup at slow, hold at fast
 if { $corner eq "slow" } {

@@ -9,7 +9,7 @@
 .param tclk = {1/fclk}
 .param tvdd = 100n
 .param trel = {2.2u}
-.param tend = {trel+700*tclk}
+.param tend = {trel+650*tclk}
 
 * supply, ramped from zero
 vdd vdd 0 pwl(0 0 10n 0 {10n+tvdd} {vdd})

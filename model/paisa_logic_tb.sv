@@ -163,6 +163,7 @@ module paisa_logic_tb;
     logic [4:0] code, held;
     bit stable;
     static real starts[2] = '{RAIL, -RAIL};
+    static int beyond[2] = '{-2, 33};
 
     if (!$value$plusargs("params=%s", params)) $fatal(1, "+params=FILE is needed");
     if (!$value$plusargs("vs=%f", vs)) vs = 0.6;
@@ -199,6 +200,24 @@ module paisa_logic_tb;
         worst_case = label;
       end
       if (s == 0 && at_once == 0) measure_test(target);
+    end
+
+    // Parts two codes beyond either end of the trim range pin at that end. The first step's down
+    // phase grows with the distance, so the cycle limit is checked out there too.
+    foreach (beyond[b])
+    foreach (starts[s]) begin
+      aim(beyond[b]);
+      label = $sformatf("pinned, aimed at code %0d, v2 from %+0.1f V", beyond[b], starts[s]);
+      watch_errors = 0;
+      calibrate(starts[s], 0, cycles, code);
+      check(code == (beyond[b] < 0 ? 5'd0 : 5'd31), $sformatf("%s: code %0d", label, code));
+      check(cycles < CYCLE_LIMIT, $sformatf("%s: CAL_DONE after %0d cycles", label, cycles));
+      check(watch_errors == 0, $sformatf("%s: %0d cycles with wrong outputs during the search", label,
+                                         watch_errors));
+      if (cycles > worst_cycles) begin
+        worst_cycles = cycles;
+        worst_case = label;
+      end
     end
 
     $display("worst calibration %0d cycles (%s)", worst_cycles, worst_case);

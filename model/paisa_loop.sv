@@ -1,8 +1,10 @@
 // Real-number model of the PAISA loop: two active-RC integrators, the hysteresis comparator, the
-// sampler and the DACs, with the calibration paths that rtl/paisa_cal.sv drives. Every figure comes
-// from a parameter file of "name = value" lines written by the block runs at one corner, so the
-// model holds no number of its own beyond the structure of the loop. Time advances in steps of
-// PERIOD/STEPS, and each comparator crossing is placed inside its step by linear interpolation.
+// sampler and the DACs, with the calibration paths that rtl/paisa_cal.sv drives. The figures come
+// from a parameter file of "name = value" lines written by the block runs at one corner, except the
+// reset gate's time constant on C2 and the sampler's clock-to-Q towards the logic, which are fixed
+// below. Each time constant is taken as linear in the trim code between codes 0 and 31, which puts
+// code 16 about 0.4% below the block run. Time advances in steps of PERIOD/STEPS, and each
+// comparator crossing is placed inside its step by linear interpolation.
 `timescale 1ns / 1ps
 
 module paisa_loop #(

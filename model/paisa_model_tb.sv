@@ -55,7 +55,7 @@ module paisa_model_tb;
 
   initial begin
     string params, bitstream, state, mode;
-    int samples, bin, settle, cycles, file, count, code, comp_start, bit_start;
+    int samples, bin, settle, cycles, file, count, code, comp_start, bit_start, noise;
     real level, v1_start, v2_start;
 
     if (!$value$plusargs("params=%s", params)) $fatal(1, "+params=FILE is needed");
@@ -68,6 +68,9 @@ module paisa_model_tb;
     if (!$value$plusargs("level=%f", level)) level = 0.5;
     if (!$value$plusargs("settle=%d", settle)) settle = 1024;
     loop.load(params);
+
+    // ngspice's devices are silent in a transient, so a run compared with one goes without noise
+    if ($value$plusargs("noise=%d", noise) && noise == 0) loop.noise_step = 0.0;
 
     if (mode == "idle") begin
       // idle run from a recorded state at a forced code

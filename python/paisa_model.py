@@ -156,7 +156,7 @@ def main():
     # idle agreement at the transistor's code, from its state
     state, bits = idle_window(transistor_idle(workdir), threshold)
     write_state("state.txt", state)
-    model_run(common + ["+mode=idle", "+state=state.txt", "+bitstream=idle_model.txt",
+    model_run(common + ["+mode=idle", "+noise=0", "+state=state.txt", "+bitstream=idle_model.txt",
                         f"+samples={WINDOW_CYCLES}"], "idle_model.log", "the model's idle run")
     with open("idle_model.txt") as handle:
         model_bits = [int(line) for line in handle if line.strip()]

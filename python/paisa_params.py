@@ -167,16 +167,7 @@ def input_noise(noise_frequency, output_density, frequency, gain, band=NOISE_BAN
 
 # large-signal figures
 
-def crossings(time, value, level, rising):
-    """Times where value crosses level, by linear interpolation."""
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+crossings = measure.crossings
 
 
 def comparator_figures(time, v2, out, supply, start=COMP_START, fast_slope=1e6):
