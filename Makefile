@@ -74,7 +74,7 @@ model-corners: all build/params.toml
 	   cat build/model_corners/spec/params/$$corner/params.txt) > model/corners/$$corner.txt; done
 
 # spectrum: the transistor modulator at tt with a -6 dBFS tone over 8192 cycles after calibration,
-# outside CI (about an hour); doc/datasheet.md records its figure, date and command
+# outside CI (two to three hours on one core); doc/datasheet.md records its figure, date and command
 build/spectrum.toml: signoff/paisa.toml
 	@mkdir -p $(@D)
 	sed 's|^include = .*|&\nname = "paisa_spectrum"|' $< > $@

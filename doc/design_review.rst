@@ -294,7 +294,7 @@ A reader who had no part in them read the loop model, its block decks and comman
    * - M1
      - The agreement row compared a model with seeded input noise against a transistor transient, in which ngspice's devices make no noise. At tt, seeds 1 to 30 gave 0.01 to 8.18%, and at fast 8 of 20 seeds failed, so the row's verdict was set by one noise draw. Without noise the model reads 0.1529 and 0.1579 at tt and fast, exactly the transistors' rates.
      - serious
-     - The model's idle run goes without noise (``+noise=0``), and the tone run keeps it. Slow still reads 0.1604 against 0.1504 (6.65%), and that miss stays in the pending list.
+     - The model's idle run goes without noise (``+noise=0``), and the tone run keeps it. Slow still reads 0.1604 against 0.1504 (6.67%), and that miss stays in the pending list.
      - model at tt, slow and fast in ``make check``
    * - M2
      - The 400-cycle toggle rate hardly moves for a model that is clearly wrong, because the idle limit cycle snaps to runs of 6 and 7 cycles: Δ +20% reads 3.29%, R2C2 ×1.2 4.93%, and a doubled comparator delay 0.01%.

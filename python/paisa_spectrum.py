@@ -47,6 +47,7 @@ def plot(bits, path, title):
 
 def main():
     threshold = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
     table = measure.read_table("spectrum.txt")
     bits, edges = record_bits(table, threshold)
     result = paisa_sndr.sndr(2.0 * bits - 1.0, name=WINDOW)

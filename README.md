@@ -58,7 +58,7 @@ The table below is written by `tools/results_table.py` from signoff's `spec/valu
 | paisa | dc_error | % FS | 0.395 | 0.09313 | 1.122 |  |  |  | schematic |
 | paisa | dc_error_stretch | % FS | 0.395 | 0.09313 | 1.122 |  |  |  | schematic |
 | paisa | cal_cycles | fs cycles | 103 to 114 (5) | 113 to 126 (5) | 102 to 111 (5) |  |  |  | schematic |
-| paisa | cal_residual | % | 0.9858 to 2.754 (5) | 0.4574 to 3.397 (5) | 0.07319 to 2.711 (5) |  |  |  | schematic |
+| paisa | cal_residual | % | 0.9932 to 2.951 (5) | 0.8968 to 3.403 (5) | 0.02852 to 2.698 (5) |  |  |  | schematic |
 | paisa | hysteresis | mV | 295.7 to 300.6 (20) | 295 to 300.4 (20) | 296.6 to 300.9 (20) |  |  |  | schematic |
 | paisa | ota1_phase_margin | deg | 66.15 | 74.25 | 61.22 |  |  |  | schematic |
 | paisa | ota1_unity_gain | MHz | 75.56 | 63.57 | 85.76 |  |  |  | schematic |
@@ -67,9 +67,16 @@ The table below is written by `tools/results_table.py` from signoff's `spec/valu
 | paisa | cmfb2_phase_margin | deg | 58.15 | 64.95 | 55.17 |  |  |  | schematic |
 | paisa | bias_startup_current | uA | 13.27 | 9.406 | 18.4 |  |  |  | schematic |
 | paisa | bias_startup_time | ns | 167.5 | 309.1 | 132.9 |  |  |  | schematic |
-| paisa | power | mW | 2.554 |  |  |  |  |  | schematic |
+| paisa | power | mW | 2.551 |  |  |  |  |  | schematic |
+| paisa | model_sndr | dB | 62.9 | 62.14 | 62.82 |  |  |  | schematic |
+| paisa | model_sndr_stretch | dB | 62.9 | 62.14 | 62.82 |  |  |  | schematic |
+| paisa | toggle_agreement | % | 0 | 6.67 | 0 |  |  |  | schematic |
+| paisa | logic_bench | count | 0 |  |  |  |  |  | configured |
+| paisa | flow_violations | count | 0 |  |  |  |  |  | configured |
+| paisa | flow_setup_slack | ns | 4.327 |  |  |  |  |  | configured |
+| paisa | flow_hold_slack | ns | 0.1031 |  |  |  |  |  | configured |
 | paisa | comparator_clean_edges | count | 0 | 0 | 0 |  |  |  | schematic |
-| paisa | meas_v1_hold | mV | 0.1855 | 0.1785 | 0.1823 |  |  |  | schematic |
+| paisa | meas_v1_hold | mV | 0.1855 | 0.1773 | 0.1821 |  |  |  | schematic |
 | paisa | ota2_output_cm | mV | 10.34 | 14.79 | 17.6 |  |  |  | schematic |
 | paisa | hysteresis_common_mode | % | 0.05022 | 0.05263 | 0.06427 |  |  |  | schematic |
 | paisa | comparator_input_step | uA | 0.02714 | 0.04783 | 0.0424 |  |  |  | schematic |
@@ -81,10 +88,10 @@ The table below is written by `tools/results_table.py` from signoff's `spec/valu
 | paisa_int1 | ota1_unity_gain | MHz | 75.56 | 63.57 | 85.76 |  |  |  | layout |
 | paisa_crossings | crossing_code_low | code |  |  |  | 2 | 24 | 21 | schematic |
 | paisa_crossings | crossing_code_high | code |  |  |  | 2 | 24 | 21 | schematic |
-| paisa_crossings | crossing_residual | % |  |  |  | 0.237 | 2.843 | 3.091 | schematic |
+| paisa_crossings | crossing_residual | % |  |  |  | 0.2392 | 2.907 | 3.127 | schematic |
 <!-- end of generated table -->
 
-These figures come from one run of `.ci/run` on a clean clone of commit 5b7a115 on 2026-12-22, 06:47 to 07:30 UTC (43 minutes on 8 cores, of which one was busy with `make sim` for the first 20 minutes). `paisa_int1` and `paisa_crossings` ended SIGNOFF PASS, and `paisa` ended SIGNOFF OPEN, failing only on the rows of release 0.3 (model, logic bench, flow), which have no testbench yet and stand in `signoff/pending`. The stretch row of the DC error (1% FS) is missed at fast (1.12% FS). The hysteresis testbench also prints figures that no row judges: over its 63 runs the cascodes keep at least 13.9 mV above Vdsat at the trips (fast) and the copies at least 171 mV, and one run (tt, seed 19, at VCM + 50 mV) counts three mid-rail crossings on the 15 mV/µs triangle, where the output lingers 30 ns near mid-rail and the testbench's 4 ns step puts a 40 mV dip at the crossing. The same case run with a 0.2 ns step crosses once.
+These figures come from one run of `.ci/run` on a clean clone of commit 06a80dd on 2026-12-22, 18:58 to 20:10 UTC (72 minutes on 8 cores, of which one was busy with `make spectrum` until 19:47). `paisa_int1` and `paisa_crossings` ended SIGNOFF PASS, and `paisa` ended SIGNOFF OPEN, failing only on the model's idle agreement at slow (6.67% against 5%), which stands in `signoff/pending` with its two attempts. All four planted faults were caught. The stretch rows are missed at fast for the DC error (1.12% FS against 1%) and at every corner for the model's SNDR (62.1 to 62.9 dB against 64 dB). `make spectrum` at tt gives 61.98 dB on transistors for the same tone (see the datasheet). The hysteresis testbench also prints figures that no row judges: over its 63 runs the cascodes keep at least 13.9 mV above Vdsat at the trips (fast) and the copies at least 171 mV.
 
 `make sim` at tt, with the drawn core extracted in both integrators and the other cells from their schematics (2026-12-22, about an hour on one core), gave CAL_DONE at 3.96 µs with code 11, a DC error of 0.43% FS at +0.4 FS, and a gain of 0.978 for a −6 dBFS tone at 125 kHz. The plot, which `python/paisa_sim.py` writes and which is copied to `doc/`, shows the last 3 µs of that tone.
 
@@ -94,7 +101,7 @@ These figures come from one run of `.ci/run` on a clean clone of commit 5b7a115 
 
 `make sim` runs the modulator at tt from power-up through calibration with a +0.4 FS step and a −6 dBFS tone at 125 kHz, prints the figures and writes `build/signoff/paisa_sim.sim.sim/spec/sim/tt/paisa_sim.png` with v1, v2 and BS. It takes about an hour, because the transient runs for 30 µs with the extracted core.
 
-`make logic` runs the calibration logic's testbench in Icarus around the loop model, once with each corner's parameters from `model/corners/`, over target codes 0 to 31 with v2 starting at either rail, and the reset test. `make model-corners` rewrites those parameter files from the block runs at tt, slow and fast (`python/paisa_params.py` and the decks in `model/decks/`). `make flow` takes the calibration logic through the kit's OpenROAD flow on sky130hd and prints its routing violations and its setup and hold slack at the slow and fast Liberty with a 5% derate. `make spectrum` runs the modulator at tt with a −6 dBFS tone over 8192 sampler cycles after calibration, outside CI (about an hour), and copies its spectrum to `doc/spectrum_transistor.png`.
+`make logic` runs the calibration logic's testbench in Icarus around the loop model, once with each corner's parameters from `model/corners/`, over target codes 0 to 31 with v2 starting at either rail, and the reset test. `make model-corners` rewrites those parameter files from the block runs at tt, slow and fast (`python/paisa_params.py` and the decks in `model/decks/`). `make flow` takes the calibration logic through the kit's OpenROAD flow on sky130hd and prints its routing violations and its setup and hold slack at the slow and fast Liberty with a 5% derate. `make spectrum` runs the modulator at tt with a −6 dBFS tone over 8192 sampler cycles after calibration, outside CI (two to three hours), and copies its spectrum to `doc/spectrum_transistor.png`.
 
 `make check` runs the Python and logic tests and then `signoff run` on every configuration in `signoff/`, side by side, and prints the pending list. The configurations are `paisa.toml` (the whole circuit, with the locked rows), `paisa_int1.toml` (the drawn core: DRC, LVS, extraction and OTA1's loop) and `paisa_crossings.toml` (the calibration at three crossings of the specification's ranges).
 

@@ -90,10 +90,12 @@ In the calibration plot the dashed lines are the comparator's trip points from t
 
 ## Transistor spectrum
 
-`make spectrum` runs the modulator on transistors at tt, with the drawn core extracted, from power-up through calibration into a −6 dBFS tone of 7 periods in 8192 sampler cycles. `python/paisa_spectrum.py` takes the SNDR of those 8192 bits with a Hann window and writes the plot, which is copied to `doc/spectrum_transistor.png`. The record is a quarter as long as the model's, which makes its SNDR a coarser estimate. The run takes about an hour and is not part of CI.
+`make spectrum` runs the modulator on transistors at tt, with the drawn core extracted, from power-up through calibration into a −6 dBFS tone of 7 periods in 8192 sampler cycles. `python/paisa_spectrum.py` takes the SNDR of those 8192 bits with a Hann window and writes the plot, which is copied to `doc/spectrum_transistor.png`. The record is a quarter as long as the model's, which makes its SNDR a coarser estimate. The run took 146 minutes on one core of a busy machine and is not part of CI.
 
 <!-- make spectrum: plot, SNDR, code, date and command of the recorded run -->
-No run of `make spectrum` is recorded for this release yet.
+![Spectrum of the transistor modulator at tt, -6 dBFS, make spectrum](spectrum_transistor.png)
+
+`make spectrum` on 2026-12-22, 17:21 to 19:47 UTC on one core beside other runs, with the cells and levels of commit 06a80dd (schematic cells, the drawn core extracted) and the calibration logic as it was before MEAS got its synchroniser, which does not act while MEAS is low: the calibration ended at code 11, and the 8192 bits after it give 61.98 dB SNDR in 250 kHz (Hann window, tone in bin 7 at 54.7 kHz, 5 signal bins and 26 noise bins), with the second and third harmonics at −73.7 and −68.1 dBc. The run's own post-processing stopped because it looked for the waveform file in the project's folder instead of the run folder. It was run again on the same waveforms with the fix (`SIGNOFF_DIR=build/spectrum/spec/spectrum/tt python3 python/paisa_spectrum.py`), and the transient was not repeated.
 <!-- end of make spectrum -->
 
 ## Layout

@@ -128,4 +128,6 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **MEAS entered the state machine unsynchronised.** The flow's timing run showed MEAS reaching the next-state logic straight from its pin. A change of MEAS near a clock edge in DONE could move the state to the first seek while the measuring flag stayed low, so the logic would run one more step at bit 0 and overwrite TRIM[0]. MEAS now passes two flip-flops, as RST_N does, and the logic bench allows for the two cycles of latency.
 
-**Idle toggle rate of the model, attempts 1 and 2.** The model's first idle runs, at the transistors' code and from their state, toggled 3.3, 6.7 and 9.5% faster than the transistors at tt, slow and fast. The cause at tt and fast was the model's seeded input noise, which the transistor transient does not have (ngspice's devices are silent there), so the verdict hung on one noise draw. The idle run now goes without noise and agrees exactly at tt and fast. At slow it still toggles 6.65% faster. The comparator's delay and trip points in the loop agree with the block run there, and R1C1 fitted from the transistors' v1 agrees within 0.7%, but R2C2 fitted from their v2 reads 3.2% above the block run at 1 MHz, and the model's rate does not move for R2C2 up to 4% longer. The row stands in the pending list with these figures.
+**Idle toggle rate of the model, attempts 1 and 2.** The model's first idle runs, at the transistors' code and from their state, toggled 3.3, 6.7 and 9.5% faster than the transistors at tt, slow and fast. The cause at tt and fast was the model's seeded input noise, which the transistor transient does not have (ngspice's devices are silent there), so the verdict hung on one noise draw. The idle run now goes without noise and agrees exactly at tt and fast. At slow it still toggles 6.67% faster. The comparator's delay and trip points in the loop agree with the block run there, and R1C1 fitted from the transistors' v1 agrees within 0.7%, but R2C2 fitted from their v2 reads 3.2% above the block run at 1 MHz, and the model's rate does not move for R2C2 up to 4% longer. The row stands in the pending list with these figures.
+
+**The spectrum run's post-processing looked in the wrong folder.** `python/paisa_spectrum.py` opened its waveform file in the folder it started in, which is the project's, so the first `make spectrum` finished its 146-minute transient and then stopped with no figure. It now changes to the run folder first, as the other post scripts read theirs, and it was run again on the same waveforms.
