@@ -314,7 +314,7 @@ A reader who had no part in them read the loop model, its block decks and comman
    * - M5
      - The logic testbench aimed only at codes 0 to 31, so the longest search, which comes with a part beyond the trim range, was never checked. Aimed 5 codes below code 0 a search takes 167 cycles.
      - minor
-     - Parts aimed two codes beyond either end are added, with the pinned code and the cycle limit checked (146 cycles at each corner). The crossings land within codes 2 to 24, so no part in the specification's ranges is beyond the range.
+     - Parts aimed two codes beyond either end are added, with the pinned code and the cycle limit checked (146 cycles at each corner). The three crossings that were run land within codes 2 to 24, so none of them is beyond the range, but a seed at a crossing was not run.
      - logic in ``make check``
    * - M6
      - The model holds two figures of its own (the reset gate's 2 ns on C2 and the sampler's 0.3 ns towards the logic), and its linear map of R2C2 against code puts code 16 0.4% below the block run.

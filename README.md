@@ -91,7 +91,7 @@ The table below is written by `tools/results_table.py` from signoff's `spec/valu
 | paisa_crossings | crossing_residual | % |  |  |  | 0.2392 | 2.907 | 3.127 | schematic |
 <!-- end of generated table -->
 
-These figures come from one run of `.ci/run` on a clean clone of commit 06a80dd on 2026-12-22, 18:58 to 20:10 UTC (72 minutes on 8 cores, of which one was busy with `make spectrum` until 19:47). `paisa_int1` and `paisa_crossings` ended SIGNOFF PASS, and `paisa` ended SIGNOFF OPEN, failing only on the model's idle agreement at slow (6.67% against 5%), which stands in `signoff/pending` with its two attempts. All four planted faults were caught. The stretch rows are missed at fast for the DC error (1.12% FS against 1%) and at every corner for the model's SNDR (62.1 to 62.9 dB against 64 dB). `make spectrum` at tt gives 61.98 dB on transistors for the same tone (see the datasheet). The hysteresis testbench also prints figures that no row judges: over its 63 runs the cascodes keep at least 13.9 mV above Vdsat at the trips (fast) and the copies at least 171 mV.
+These figures come from one run of `.ci/run` on a clean clone of commit 06a80dd on 2026-12-22, 18:58 to 20:10 UTC (72 minutes on 8 cores, of which one was busy with `make spectrum` until 19:47). `paisa_int1` and `paisa_crossings` ended SIGNOFF PASS, and `paisa` ended SIGNOFF OPEN, failing only on the model's idle agreement at slow (6.67% against 5%), which stands in `signoff/pending` with its two attempts. All four planted faults were caught. The stretch rows are missed at fast for the DC error (1.12% FS against 1%) and at every corner for the model's SNDR (62.1 to 62.9 dB against 64 dB). `make spectrum` at tt gives 61.98 dB on transistors for a −6 dBFS tone at 54.7 kHz over 8192 cycles (its run is recorded in the datasheet). The hysteresis testbench also prints figures that no row judges: over its 63 runs the cascodes keep at least 13.9 mV above Vdsat at the trips (fast) and the copies at least 171 mV.
 
 `make sim` at tt, with the drawn core extracted in both integrators and the other cells from their schematics (2026-12-22, about an hour on one core), gave CAL_DONE at 3.96 µs with code 11, a DC error of 0.43% FS at +0.4 FS, and a gain of 0.978 for a −6 dBFS tone at 125 kHz. The plot, which `python/paisa_sim.py` writes and which is copied to `doc/`, shows the last 3 µs of that tone.
 

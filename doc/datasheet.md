@@ -144,7 +144,7 @@ The drawn core of the first integrator, extracted (`signoff/paisa_int1.toml`):
 
 ## Offset
 
-The first integrator has a noise gain of 2 for OTA1's input offset, so the input-referred offset of the modulator is twice OTA1's offset. The calibration measures R2C2 against Δ with the input disconnected and leaves this offset alone, which is why the two columns agree. The table gives the nominal systematic part, taken from the model's parameter file of each corner, which the block testbenches write from the corner's nominal run. No mismatch run of the offset is given here.
+The first integrator has a noise gain of 2 for OTA1's input offset, so the input-referred offset of the modulator is twice OTA1's offset. The calibration measures R2C2 against Δ with the input disconnected and leaves this offset alone, which is why the two columns agree. The table gives the nominal systematic part, taken from the model's parameter file of each corner, which `make model-corners` wrote from the block testbenches' nominal runs on commit 1073201 (2026-12-22, schematic cells with the drawn core extracted). No mismatch run of the offset is given here.
 
 <!-- generated: offset -->
 | Corner | OTA1 offset (mV) | Input offset before calibration (mV) | After calibration (mV) | Source |
