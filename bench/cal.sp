@@ -6,8 +6,9 @@
 .param tclk = {1/fclk}
 .param tvdd = 100n
 .param trel = {2.2u}
-.param tmeas = {5.2u}
-.param tend = {6.8u}
+* MEAS rises once a calibration within its 160-cycle limit is done (4.7 us)
+.param tmeas = {4.8u}
+.param tend = {6.4u}
 .param xhold = 0
 .param v2rail = 0
 
@@ -72,6 +73,9 @@ let measramp = v(xdut.measramp)
 set wr_singlescale
 set wr_vecnames
 wrdata cal.txt clk rstn caldone t4 t3 t2 t1 t0 vs v1 v2 comp seek measramp
+
+* run cost
+rusage trantime tranpoints
 quit 0
 .endc
 .end

@@ -6,7 +6,8 @@
 .param tclk = {1/fclk}
 .param tvdd = 100n
 .param trel = {2.2u}
-.param tseg = {6u}
+* the first level starts once a calibration within its 160-cycle limit is done (4.7 us)
+.param tseg = {4.8u}
 .param lseg = {500*tclk}
 .param xpos = {0.4*(vrefp-vrefn)/2}
 .param tedge = 1n
@@ -62,6 +63,9 @@ let supply = -i(vdd)*v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata dc.txt clk bs x vs caldone supply
+
+* run cost
+rusage trantime tranpoints
 quit 0
 .endc
 .end

@@ -391,5 +391,8 @@ echo "rise_delay_ns = $&rise_ns"
 echo "fall_delay_ns = $&fall_ns"
 echo "comp_current_ua = $comp_s"
 echo "bias_current_ua = $bias_s"
+
+* run cost
+rusage trantime tranpoints
 .endc
 .end

@@ -72,6 +72,9 @@ let t0 = v(T0)
 set wr_singlescale
 set wr_vecnames
 wrdata sim.txt clk bs x vs caldone v1 v2 t4 t3 t2 t1 t0
+
+* run cost
+rusage trantime tranpoints
 quit 0
 .endc
 .end

@@ -64,6 +64,9 @@ let t0 = v(T0)
 set wr_singlescale
 set wr_vecnames
 wrdata spectrum.txt clk bs x caldone t4 t3 t2 t1 t0
+
+* run cost
+rusage trantime tranpoints
 quit 0
 .endc
 .end

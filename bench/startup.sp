@@ -159,5 +159,8 @@ let ihyst_settle_ns = (thl - t901)*1e9
 let ihyst_ua = ihpfin*1e6
 echo "ihyst_settle_ns = $&ihyst_settle_ns"
 echo "ihyst_ua = $&ihyst_ua"
+
+* run cost
+rusage trantime tranpoints
 .endc
 .end
