@@ -6,15 +6,16 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := paisa_int1_core paisa_comp paisa_dac paisa_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUT := build/layout/paisa_int1_core.gds
+MERGED := build/merged/paisa_int1_core.spice
 COSIM := build/cosim/paisa_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist layout layout-plot cosim logic flow model-corners sim spectrum plots datasheet review crossings check test signoff clean
+.PHONY: all netlist layout merged layout-plot cosim logic flow model-corners sim spectrum plots datasheet review crossings check test signoff clean
 
-all: netlist cosim layout
+all: netlist cosim layout merged
 
 netlist: $(NETLISTS)
 
@@ -118,6 +119,24 @@ $(LAYOUT): layout/paisa_int1_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/magic.log 2>&1 </dev/null || (tail -30 $(@D)/magic.log; exit 1)
 	@! grep -E 'Error parsing|^Error|invalid command name' $(@D)/magic.log || (echo "the layout script stopped on an error"; exit 1)
 	@test -s $@ || (tail -30 $(@D)/magic.log; echo "magic wrote no GDS"; exit 1)
+
+# merged: Magic's extraction of the drawn core with its parallel fingers merged, which the configurations
+# simulate; signoff extract refuses a configuration whose extracted file is not there yet, so it runs on a
+# copy of the core's configuration without that key
+merged: $(MERGED)
+
+build/extract.toml: signoff/paisa_int1.toml
+	@mkdir -p $(@D)
+	sed '/^extracted = /d; s|^include = .*|&\nname = "paisa_int1_extract"|' $< > $@
+
+build/extracted/paisa_int1_core.spice: $(LAYOUT) build/netlist/paisa_int1_core.spice build/extract.toml
+	rm -f $@
+	signoff extract build/extract.toml paisa_int1_core
+	@test -s $@ || (echo "signoff extract wrote no netlist for paisa_int1_core"; exit 1)
+
+$(MERGED): build/extracted/paisa_int1_core.spice python/paisa_merge.py
+	@mkdir -p $(@D)
+	$(PYTHON) python/paisa_merge.py $< $@
 
 # the committed plot of the drawn core, made from the GDS
 layout-plot: $(LAYOUT)
