@@ -120,9 +120,9 @@ $(LAYOUT): layout/paisa_int1_core.tcl
 	@! grep -E 'Error parsing|^Error|invalid command name' $(@D)/magic.log || (echo "the layout script stopped on an error"; exit 1)
 	@test -s $@ || (tail -30 $(@D)/magic.log; echo "magic wrote no GDS"; exit 1)
 
-# merged: Magic's extraction of the drawn core with its parallel fingers merged, which the configurations
-# simulate; signoff extract refuses a configuration whose extracted file is not there yet, so it runs on a
-# copy of the core's configuration without that key
+# merged: the drawn core's extraction with its parallel fingers merged, which the configurations simulate.
+# signoff extract refuses a configuration whose extracted file does not exist yet, so Magic's extraction is
+# taken with a copy of the core's configuration that leaves the key out
 merged: $(MERGED)
 
 build/extract.toml: signoff/paisa_int1.toml
