@@ -75,7 +75,7 @@ set wr_vecnames
 wrdata cal.txt clk rstn caldone t4 t3 t2 t1 t0 vs v1 v2 comp seek measramp
 
 * run cost
-rusage trantime tranpoints
+rusage time tranpoints
 quit 0
 .endc
 .end

@@ -65,7 +65,7 @@ set wr_vecnames
 wrdata dc.txt clk bs x vs caldone supply
 
 * run cost
-rusage trantime tranpoints
+rusage time tranpoints
 quit 0
 .endc
 .end

@@ -393,6 +393,6 @@ echo "comp_current_ua = $comp_s"
 echo "bias_current_ua = $bias_s"
 
 * run cost
-rusage trantime tranpoints
+rusage time tranpoints
 .endc
 .end

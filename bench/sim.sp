@@ -74,7 +74,7 @@ set wr_vecnames
 wrdata sim.txt clk bs x vs caldone v1 v2 t4 t3 t2 t1 t0
 
 * run cost
-rusage trantime tranpoints
+rusage time tranpoints
 quit 0
 .endc
 .end

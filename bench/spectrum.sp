@@ -66,7 +66,7 @@ set wr_vecnames
 wrdata spectrum.txt clk bs x caldone t4 t3 t2 t1 t0
 
 * run cost
-rusage trantime tranpoints
+rusage time tranpoints
 quit 0
 .endc
 .end

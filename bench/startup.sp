@@ -161,6 +161,6 @@ echo "ihyst_settle_ns = $&ihyst_settle_ns"
 echo "ihyst_ua = $&ihyst_ua"
 
 * run cost
-rusage trantime tranpoints
+rusage time tranpoints
 .endc
 .end

@@ -323,3 +323,48 @@ A reader who had no part in them read the loop model, its block decks and comman
      - none
 
 Found sound by the same reading: the loop's polarities and the model's offset terms against the modulator's netlist; each parameter's measurement against its use in the model; the SNDR's band, window and bins, and the tone at −6.03 dBFS; the idle window's alignment; the logic fault's failures (codes one low); the logic testbench's handling of a missing summary, a time-out and a compile error; setup at slow and hold at fast, the derate in the SDC, and the two-flop synchronisers on RST_N and MEAS.
+
+Review of CI's cost and the datasheet's gaps
+--------------------------------------------
+
+A reader who had no part in release 0.3 ran ``.ci/run`` on a clean clone of it, read the CPU time of every run from the run folders, and timed the cal testbench's first 1.5 µs at tt with the core extracted and with its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - A clean-clone ``.ci/run`` of release 0.3 took 191 minutes on one 8-core machine, past CI's 120. The dc runs took 78 to 82 minutes each against their own 100-minute limit, and the model testbench 44 of its 60.
+     - serious
+     - The four changes of V2 to V4 and the shorter whole-loop decks (the dc levels and MEAS start at 4.8 µs). The cost of every run is tabulated in ``doc/verification.md`` by ``tools/run_costs.py``.
+     - @V1_RUN@
+   * - V2
+     - The extracted core simulates 203 transistors (every finger and 15 dummies) where its schematic has 53. The same 1.5 µs deck costs 267 CPU-s extracted and 156 CPU-s with the schematic.
+     - serious
+     - Every configuration simulates the core from ``make merged``, Magic's extraction with parallel fingers merged into one device of their summed width and shorted dummies left out. signoff matches it against the schematic. The kit's mismatch scales with the instance's whole area, so the merged device keeps the spread of its gate area, and no device is written with m.
+     - cal at tt, nominal: 1241 CPU-s with Magic's fingers and 777 CPU-s merged, with code 11, 113 cycles and a residual of 2.1909% in both. ``signoff run`` of ``paisa_int1`` passes with the merged core (OTA1 at 64.5 MHz and 74.5° at slow, 63.6 MHz and 74.3° before, because the kit's corner shift of Vth reads the instance's width)
+   * - V3
+     - Own rows without samples on the cal and hyst testbenches added three nominal cal runs (about 75 CPU-minutes) and three nominal hyst runs.
+     - medium
+     - ``comparator_clean_edges`` and ``meas_v1_hold`` take the cal testbench's five seeds at each corner, and ``hysteresis_common_mode`` and ``comparator_input_step`` the hyst testbench's twenty, so every sample must meet them.
+     - hyst with 20 seeds at tt, slow and fast: the trip width moves by at most 0.306% with the common mode and the input step is at most 0.099 µA; cal in ``make check``
+   * - V4
+     - The model-moving fault reran the model testbench with its transistor idle run at every corner, about 45 CPU-minutes each.
+     - medium
+     - The idle comparison moved to its own ``agreement`` testbench. ``model`` keeps the block runs and the tone run, so the Rcal fault no longer runs a whole-loop transient.
+     - @V4_RUN@
+   * - V5
+     - The datasheet's offset before and after calibration was the nominal value, zero by construction (1e-8 mV), with no spread under mismatch.
+     - medium
+     - @V5_FIX@
+     - @V5_RUN@
+   * - V6
+     - Power by block, asked for in release 0.3, was missing from the datasheet.
+     - minor
+     - @V6_FIX@
+     - @V6_RUN@

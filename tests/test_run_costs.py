@@ -27,11 +27,11 @@ def make_run(root, bench, run, start, end, log="", extra=None):
 def test_costs_of_decks_and_samples(tmp_path):
     root = str(tmp_path / "paisa")
     make_run(root, "cal", "tt", 1000, 1600,
-             "x = 1\nTransient analysis time = 540.5\nTransient timepoints = 90000\n")
+             "x = 1\nTotal analysis time (seconds) = 540.5\nTransient timepoints = 90000\n")
     make_run(root, "cal", "tt_sample_2", 1000, 2200,
-             "Transient analysis time = 1080\nTransient timepoints = 180000\n")
+             "Total analysis time (seconds) = 1080\nTransient timepoints = 180000\n")
     runs = {(run["bench"], run["corner"], run["sample"]): run for run in run_costs.collect(root)}
-    assert runs[("cal", "tt", 0)]["cpu"] == pytest.approx(540.5)
+    assert runs[("cal", "tt", 0)]["analysis"] == pytest.approx(540.5)
     assert runs[("cal", "tt", 0)]["wall"] == pytest.approx(600)
     assert runs[("cal", "tt", 2)]["points"] == 180000
     assert runs[("cal", "tt", 2)]["phase"] == "spec"
@@ -40,10 +40,10 @@ def test_costs_of_decks_and_samples(tmp_path):
 def test_command_bench_sums_its_ngspice_logs(tmp_path):
     root = str(tmp_path / "paisa")
     make_run(root, "agreement", "slow", 0, 60, "toggle_error_pct = 1\n",
-             {"idle.log": "Transient analysis time = 30\nTransient timepoints = 100\n",
-              "comp.log": "Transient analysis time = 12\nTransient timepoints = 50\n"})
+             {"idle.log": "Total analysis time (seconds) = 30\nTransient timepoints = 100\n",
+              "comp.log": "Total analysis time (seconds) = 12\nTransient timepoints = 50\n"})
     (run,) = run_costs.collect(root)
-    assert run["cpu"] == pytest.approx(42)
+    assert run["analysis"] == pytest.approx(42)
     assert run["points"] == 150
 
 
@@ -51,7 +51,7 @@ def test_untimed_run_stays_blank(tmp_path):
     root = str(tmp_path / "paisa")
     make_run(root, "flow", "tt", 0, 90, "violations = 0\n")
     (run,) = run_costs.collect(root)
-    assert run["cpu"] is None
+    assert run["analysis"] is None
     line = [line for line in run_costs.by_bench([run]) if "| flow |" in line][0]
     assert "|  |" in line
 
