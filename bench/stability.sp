@@ -29,9 +29,12 @@ vt0 t0 0 0
 vhalf half 0 0
 
 * input and DAC sources at common mode
-* 100 Ohm stands for the input source, 400 Ohm for the DAC gates.
-rxp vcm xp 100
-rxn vcm xn 100
+* 100 Ohm stands for the input source, 400 Ohm for the DAC gates. The input carries the drive for
+* OTA1's own gain.
+vxp xsp vcm dc 0 ac 0
+vxn xsn vcm dc 0 ac 0
+rxp xsp xp 100
+rxn xsn xn 100
 rdp1 vcm dp1 400
 rdn1 vcm dn1 400
 rdp2 vcm dp2 400
@@ -94,6 +97,23 @@ foreach code 0 31
   alter vt1 dc = $level
   alter vt0 dc = $level
   alter vhalf dc = $level
+
+  * OTA1's own gain at 10 Hz, driven from the input with the loops closed, read at its pins
+  * A probe injection cannot give it: the probe forces the load current, so the output over the
+  * summing nodes reads far above the gain and moves with the trim capacitance.
+  alter @vxp[acmag] = 0.5
+  alter @vxn[acmag] = 0.5
+  alter @vxn[acphase] = 180
+  ac lin 1 10 10
+  let gain = db(mag((v(v1p) - v(v1n))/(v(s1p) - v(s1n))))
+  echo "info: xint1 code $code OTA gain $&gain dB at 10 Hz"
+  if gain < $gain1
+    set gain1 = $&gain
+  end
+  alter @vxp[acmag] = 0
+  alter @vxn[acmag] = 0
+  alter @vxn[acphase] = 0
+
   foreach stage 1 2
     set ota = xint1
     if $stage = 2
@@ -109,12 +129,9 @@ foreach code 0 31
       set vplot = $curplot
       if $phase = 180
         let tv = -(v(o{$stage}p) - v(o{$stage}n))/(v(v{$stage}p) - v(v{$stage}n))
-        let aol = mag((v(o{$stage}p) - v(o{$stage}n))/(v(s{$stage}p) - v(s{$stage}n)))
       else
         let tv = -(v(o{$stage}p) + v(o{$stage}n))/(v(v{$stage}p) + v(v{$stage}n))
-        let aol = mag(tv)
       end
-      let aoldb = db(aol[0])
       alter @vprobep{$stage}[acmag] = 0
       alter @vproben{$stage}[acmag] = 0
       alter @vproben{$stage}[acphase] = 0
@@ -169,8 +186,7 @@ foreach code 0 31
       else
         let pm = 180 + phu
         let fu = ugf/1e6
-        let gain = {$vplot}.aoldb
-        echo "info: $ota phase $phase code $code ugbw $&fu MHz pm $&pm deg low-frequency gain $&gain dB crossings $&crossings"
+        echo "info: $ota phase $phase code $code ugbw $&fu MHz pm $&pm deg crossings $&crossings"
         if $phase = 180
           if $stage = 1
             if pm < $pm1
@@ -178,9 +194,6 @@ foreach code 0 31
             end
             if fu < $ugbw1
               set ugbw1 = $&fu
-            end
-            if gain < $gain1
-              set gain1 = $&gain
             end
           else
             if pm < $pm2
