@@ -33,7 +33,7 @@ vmeas meas 0 pwl(0 0 {tmeas} 0 {tmeas+1n} {vdd})
 rmeas meas MEAS 50
 
 * v2 starts at a rail when v2rail = 1, at zero otherwise
-.ic v(xdut.v2p)={v2rail*vdd} v(xdut.v2n)=0
+.ic v(xdut.xcore.v2p)={v2rail*vdd} v(xdut.xcore.v2n)=0
 
 * input held at xhold of full scale through 100 Ohm each
 vinp inp 0 {vcm+xhold*(vrefp-vrefn)/2}
@@ -52,7 +52,8 @@ cbs BS 0 20f
 .control
 set num_threads=1
 save v(CLK) v(RST_N) v(CAL_DONE) v(T4) v(T3) v(T2) v(T1) v(T0) v(VREFP) v(VREFN)
-save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.comp) v(xdut.seek) v(xdut.measramp)
+save v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n)
+save v(xdut.xcore.comp) v(xdut.xcore.seek) v(xdut.xcore.measramp)
 run
 
 let clk = v(CLK)
@@ -64,11 +65,11 @@ let t2 = v(T2)
 let t1 = v(T1)
 let t0 = v(T0)
 let vs = v(VREFP)-v(VREFN)
-let v1 = v(xdut.v1p)-v(xdut.v1n)
-let v2 = v(xdut.v2p)-v(xdut.v2n)
-let comp = v(xdut.comp)
-let seek = v(xdut.seek)
-let measramp = v(xdut.measramp)
+let v1 = v(xdut.xcore.v1p)-v(xdut.xcore.v1n)
+let v2 = v(xdut.xcore.v2p)-v(xdut.xcore.v2n)
+let comp = v(xdut.xcore.comp)
+let seek = v(xdut.xcore.seek)
+let measramp = v(xdut.xcore.measramp)
 set wr_singlescale
 set wr_vecnames
 wrdata cal.txt clk rstn caldone t4 t3 t2 t1 t0 vs v1 v2 comp seek measramp

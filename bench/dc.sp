@@ -40,8 +40,17 @@ vinn inn 0 pwl(0 {vcm} {tseg} {vcm} {tseg+tedge} {vcm-xpos} {tseg+lseg} {vcm-xpo
 rinp inp INP 100
 rinn inn INN 100
 
-* the IP, BS loaded by a kit flip-flop and 20 fF
-xdut INP INN VREFP VREFN VCM CLK RST_N MEAS BS T4 T3 T2 T1 T0 CAL_DONE vdd 0 paisa_mod
+* the IP's core with each block supply on a copy of the VDD ramp, BS loaded by a kit flip-flop and 20 fF
+* paisa_mod joins these supplies at VDD. With 0 V probes from the one VDD source instead, KLU
+* stopped on too small a time step between 130 and 150 ns of the power-up in every arrangement tried.
+vddbias vdd_bias 0 pwl(0 0 10n 0 {10n+tvdd} {vdd})
+vddint1 vdd_int1 0 pwl(0 0 10n 0 {10n+tvdd} {vdd})
+vddint2 vdd_int2 0 pwl(0 0 10n 0 {10n+tvdd} {vdd})
+vddcomp vdd_comp 0 pwl(0 0 10n 0 {10n+tvdd} {vdd})
+vdddac vdd_dac 0 pwl(0 0 10n 0 {10n+tvdd} {vdd})
+vddglue vdd_glue 0 pwl(0 0 10n 0 {10n+tvdd} {vdd})
+xdut INP INN VREFP VREFN VCM CLK RST_N MEAS BS T4 T3 T2 T1 T0 CAL_DONE
++ vdd_bias vdd_int1 vdd_int2 vdd_comp vdd_dac vdd_glue 0 paisa_mod_core
 xload CLK BS 0 0 vdd vdd lq lqn sky130_fd_sc_hd__dfxbp_1
 cbs BS 0 20f
 
@@ -51,6 +60,8 @@ cbs BS 0 20f
 .control
 set num_threads=1
 save v(CLK) v(BS) v(INP) v(INN) v(VREFP) v(VREFN) v(CAL_DONE) v(vdd) i(vdd)
+save v(vdd_bias) v(vdd_int1) v(vdd_int2) v(vdd_comp) v(vdd_dac) v(vdd_glue)
+save i(vddbias) i(vddint1) i(vddint2) i(vddcomp) i(vdddac) i(vddglue)
 run
 
 let clk = v(CLK)
@@ -58,10 +69,16 @@ let bs = v(BS)
 let x = v(INP)-v(INN)
 let vs = v(VREFP)-v(VREFN)
 let caldone = v(CAL_DONE)
-let supply = -i(vdd)*v(vdd)
+let power_bias = -i(vddbias)*v(vdd_bias)
+let power_int1 = -i(vddint1)*v(vdd_int1)
+let power_int2 = -i(vddint2)*v(vdd_int2)
+let power_comp = -i(vddcomp)*v(vdd_comp)
+let power_dac = -i(vdddac)*v(vdd_dac)
+let power_glue = -i(vddglue)*v(vdd_glue)
+let supply = -i(vdd)*v(vdd) + power_bias + power_int1 + power_int2 + power_comp + power_dac + power_glue
 set wr_singlescale
 set wr_vecnames
-wrdata dc.txt clk bs x vs caldone supply
+wrdata dc.txt clk bs x vs caldone supply power_bias power_int1 power_int2 power_comp power_dac power_glue
 quit 0
 .endc
 .end

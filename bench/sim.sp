@@ -54,7 +54,7 @@ cbs BS 0 20f
 .control
 set num_threads=1
 save v(CLK) v(BS) v(INP) v(INN) v(VREFP) v(VREFN) v(CAL_DONE) v(T4) v(T3) v(T2) v(T1) v(T0)
-save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+save v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n)
 run
 
 let clk = v(CLK)
@@ -62,8 +62,8 @@ let bs = v(BS)
 let x = v(INP)-v(INN)
 let vs = v(VREFP)-v(VREFN)
 let caldone = v(CAL_DONE)
-let v1 = v(xdut.v1p)-v(xdut.v1n)
-let v2 = v(xdut.v2p)-v(xdut.v2n)
+let v1 = v(xdut.xcore.v1p)-v(xdut.xcore.v1n)
+let v2 = v(xdut.xcore.v2p)-v(xdut.xcore.v2n)
 let t4 = v(T4)
 let t3 = v(T3)
 let t2 = v(T2)

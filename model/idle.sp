@@ -48,16 +48,16 @@ cbs BS 0 20f
 
 .control
 set num_threads=1
-save v(CLK) v(BS) v(CAL_DONE) v(T4) v(T3) v(T2) v(T1) v(T0) v(xdut.comp)
-save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+save v(CLK) v(BS) v(CAL_DONE) v(T4) v(T3) v(T2) v(T1) v(T0) v(xdut.xcore.comp)
+save v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n)
 run
 
 let clk = v(CLK)
 let bs = v(BS)
 let caldone = v(CAL_DONE)
-let comp = v(xdut.comp)
-let v1 = v(xdut.v1p)-v(xdut.v1n)
-let v2 = v(xdut.v2p)-v(xdut.v2n)
+let comp = v(xdut.xcore.comp)
+let v1 = v(xdut.xcore.v1p)-v(xdut.xcore.v1n)
+let v2 = v(xdut.xcore.v2p)-v(xdut.xcore.v2n)
 let t4 = v(T4)
 let t3 = v(T3)
 let t2 = v(T2)

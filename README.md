@@ -27,7 +27,8 @@ Release 0.2 closes the corners and mismatch on transistors and draws the first i
 | paisa_dac | xschem | four transmission gates to VREFP and VREFN with break-before-make drive and a float state |
 | paisa_bias | xschem | beta multiplier with start-up, mirrors, and the V/I that makes IHYST = (VREFP − VREFN)/RH with two cascoded copies (IHYSTP, IHYSTN) |
 | paisa_int | SPICE | the core, the input gates on the summing-node side and the reset gates; paisa_calpath holds Rcal, its charge-cancelling caps and park gates |
-| paisa_mod | SPICE | both integrators, comparator, kit flip-flop sampler, DACs, bias, kit glue gates, and the co-simulated calibration logic |
+| paisa_mod_core | SPICE | both integrators, comparator, kit flip-flop sampler, DACs, bias, kit glue gates, and the co-simulated calibration logic, with one supply pin per block group |
+| paisa_mod | SPICE | the IP's top level: paisa_mod_core with its block supplies joined at VDD |
 | paisa_cal | SystemVerilog | calibration state machine, run inside the transistor testbenches through d_cosim and Verilator |
 
 Every leaf cell is drawn in xschem, and its `.sch` is the source. The core is laid out by `layout/paisa_int1_core.tcl`, one Magic script that places the kit's devices and draws its own wires: a common-centroid input pair and CMFB pair, interdigitated loads, R and Rd units interleaved between the sides with end dummies, and the trim units of both sides in one common-centroid array inside a dummy ring, with shielded switch-node buses. The core measures 261.5 × 155.3 µm (40,618 µm²).
