@@ -1,6 +1,7 @@
 """Bitstream and calibration measurements for the PAISA testbenches."""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -8,6 +9,18 @@ import numpy as np
 # window lengths of the dc testbench, in sampler cycles
 SETTLE_CYCLES = 100
 WINDOW_CYCLES = 400
+
+# block supplies of the modulator's core in the dc testbench
+POWER_BLOCKS = ["bias", "int1", "int2", "comp", "dac", "glue"]
+POWER_SUM_TOLERANCE = 1e-3
+
+# offset testbench: the search's start code, and the code that each corner calibrated to in the last
+# clean run of the cal testbench; the trim switches only capacitors, so at DC any code serves
+START_CODE = 16
+CALIBRATED_CODES = {"tt": 11, "slow": 4, "fast": 21}
+
+# largest OTA1 input that still counts as a held summing node, in V
+SUMMING_LIMIT = 10e-3
 
 # target time constants
 RESIDUAL_TARGET = 250e-9
@@ -149,6 +162,28 @@ def dc_figures(table, threshold):
         start = edges[min(window[0] for window in windows.values())]
         stop = edges[max(window[1] for window in windows.values()) - 1]
         figures["power_mw"] = 1e3 * mean_over(time, table["supply"], start, stop)
+        figures.update(block_power(table, start, stop, figures["power_mw"]))
+    return figures
+
+
+def block_power(table, start, stop, total_mw):
+    """Mean power of each block supply in mW, and the rest of the total, which is the bench's load on BS."""
+    present = [block for block in POWER_BLOCKS if f"power_{block}" in table]
+    if not present:
+        return {}
+    if len(present) != len(POWER_BLOCKS):
+        missing = [f"power_{block}" for block in POWER_BLOCKS if block not in present]
+        raise MeasureError("missing block supplies: " + ", ".join(missing))
+    figures = {}
+    for block in POWER_BLOCKS:
+        power = 1e3 * mean_over(table["time"], table[f"power_{block}"], start, stop)
+        if power < 0:
+            raise MeasureError(f"the {block} supply delivers {power:.4g} mW back to VDD")
+        figures[f"power_{block}_mw"] = power
+    rest = total_mw - sum(figures.values())
+    if rest < -POWER_SUM_TOLERANCE * total_mw:
+        raise MeasureError(f"the block supplies draw {-rest:.4g} mW more than VDD delivers")
+    figures["power_load_mw"] = rest
     return figures
 
 
@@ -307,16 +342,88 @@ def cal_figures(table, threshold):
     return figures
 
 
+def zero_input_offset(table):
+    """Input-referred offset of one code from the first integrator's pin currents, and OTA1's own offset.
+
+    With the bit at 0 and at 1 for half the time each, the mean differential current into the
+    summing nodes is the mean of the two DAC states. It is linear in the input x, and the input at
+    which it vanishes is where the bitstream mean is zero, so the offset is minus that input, the
+    bitstream mean at zero input times Vs. The summing nodes' voltage, averaged over both states,
+    is minus OTA1's offset.
+    """
+    x, bit, in_p, in_n, dac_p, dac_n, summing = need(table, "x", "bit", "in_p", "in_n", "dac_p", "dac_n", "summing")
+    net = in_p + dac_p - in_n - dac_n
+    inputs = sorted(set(np.round(x, 9)))
+    if len(inputs) != 2 or inputs[0] != 0:
+        raise MeasureError(f"inputs {inputs} V, expected zero and one step")
+    step = inputs[1]
+
+    def pick(values, at, state):
+        match = (np.abs(x - at) < 1e-9) & (np.round(bit) == state) & (np.abs(bit - state) < 1e-3)
+        if np.count_nonzero(match) != 1:
+            raise MeasureError(f"no single point at x = {at:g} V with the bit at {state}")
+        return float(values[match][0])
+
+    mean_zero = 0.5 * (pick(net, 0, 0) + pick(net, 0, 1))
+    mean_step = 0.5 * (pick(net, step, 0) + pick(net, step, 1))
+    conductance = (mean_step - mean_zero) / step
+    if conductance <= 0:
+        raise MeasureError("the net current does not rise with the input; the input is wired with the wrong sign")
+    if pick(net, 0, 1) - pick(net, 0, 0) >= 0:
+        raise MeasureError("the bit at 1 raises the net current; DAC1 is wired with the wrong sign")
+    held = [pick(summing, 0, state) for state in (0, 1)]
+    if max(abs(value) for value in held) > SUMMING_LIMIT:
+        raise MeasureError(f"OTA1's input reads {1e3 * max(held, key=abs):.3g} mV; it does not hold its summing nodes")
+    return mean_zero / conductance, -float(np.mean(held))
+
+
+def offset_figures(tables, corner):
+    """Offsets at the start code and at the corner's calibrated code, from one table per code, in mV."""
+    if corner not in CALIBRATED_CODES:
+        raise MeasureError(f"no calibrated code for the corner '{corner}'")
+    calibrated = CALIBRATED_CODES[corner]
+    for code in (START_CODE, calibrated):
+        if code not in tables:
+            raise MeasureError(f"no table for code {code}")
+    offsets, ota = {}, {}
+    for code, table in tables.items():
+        offsets[code], ota[code] = zero_input_offset(table)
+    return {
+        "offset_before_mv": 1e3 * offsets[START_CODE],
+        "offset_after_mv": 1e3 * offsets[calibrated],
+        "ota1_offset_mv": 1e3 * ota[START_CODE],
+        "offset_code_span_uv": 1e6 * (max(offsets.values()) - min(offsets.values())),
+        "cal_code": calibrated,
+    }
+
+
+def offset_tables(folder):
+    """The offset testbench's table of each code, by code."""
+    pattern = re.compile(r"offset_code(\d+)\.txt$")
+    tables = {}
+    for name in sorted(os.listdir(folder)):
+        match = pattern.match(name)
+        if match:
+            tables[int(match.group(1))] = read_table(os.path.join(folder, name), monotonic=False)
+    if not tables:
+        raise MeasureError(f"{folder}: no offset_code*.txt")
+    return tables
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("dc", "cal"):
-        print("usage: paisa_measure.py dc|cal  (reads $SIGNOFF_DIR/BENCH.txt)", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("dc", "cal", "offset"):
+        print("usage: paisa_measure.py dc|cal|offset  (reads $SIGNOFF_DIR/BENCH.txt or offset_code*.txt)",
+              file=sys.stderr)
         return 2
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        table = read_table(os.path.join(folder, f"{bench}.txt"))
-        figures = dc_figures(table, supply / 2) if bench == "dc" else cal_figures(table, supply / 2)
+        if bench == "offset":
+            figures = offset_figures(offset_tables(folder), os.environ.get("SIGNOFF_CORNER", ""))
+        else:
+            table = read_table(os.path.join(folder, f"{bench}.txt"))
+            figures = dc_figures(table, supply / 2) if bench == "dc" else cal_figures(table, supply / 2)
     except MeasureError as error:
         print(f"paisa_measure {bench}: {error}", file=sys.stderr)
         return 1

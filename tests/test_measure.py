@@ -107,6 +107,45 @@ def test_dc_power_over_the_windows():
     assert measure.mean_over(np.array([0, 1, 3.0]), np.array([0, 2, 2.0]), 0, 3) == pytest.approx(5 / 3)
 
 
+def powered_table(blocks_mw):
+    """The dc table with each block supply steady over the windows and ten times as much during calibration."""
+    table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500)])
+    running = table["time"] > 200 * PERIOD
+    for block, power in blocks_mw.items():
+        table[f"power_{block}"] = np.where(running, power, 10 * power) * 1e-3
+    table["supply"] = sum(table[f"power_{block}"] for block in blocks_mw) + np.where(running, 0.01e-3, 0.0)
+    return table
+
+
+BLOCKS_MW = {"bias": 0.25, "int1": 0.9, "int2": 0.8, "comp": 0.35, "dac": 0.12, "glue": 0.06}
+
+
+def test_dc_power_by_block():
+    figures = measure.dc_figures(powered_table(BLOCKS_MW), VDD / 2)
+    for block, power in BLOCKS_MW.items():
+        assert figures[f"power_{block}_mw"] == pytest.approx(power, rel=1e-3)
+    assert figures["power_mw"] == pytest.approx(2.49, rel=1e-3)
+    assert figures["power_load_mw"] == pytest.approx(0.01, abs=1e-4)
+
+
+def test_dc_power_by_block_fails_on_a_missing_or_reversed_supply():
+    table = powered_table(BLOCKS_MW)
+    del table["power_comp"]
+    with pytest.raises(measure.MeasureError, match="power_comp"):
+        measure.dc_figures(table, VDD / 2)
+
+    table = powered_table(BLOCKS_MW)
+    table["power_int1"] = -table["power_int1"]
+    with pytest.raises(measure.MeasureError, match="int1"):
+        measure.dc_figures(table, VDD / 2)
+
+    # blocks that add up to more than the total: a probe counted twice
+    table = powered_table(BLOCKS_MW)
+    table["power_dac"] = 2 * table["power_dac"]
+    with pytest.raises(measure.MeasureError, match="more than VDD"):
+        measure.dc_figures(table, VDD / 2)
+
+
 def test_dc_calibration_late():
     table = dc_table([(0.4, 0.7, 500), (-0.4, 0.3, 500)])
     table["caldone"] = np.where(table["time"] > 250 * PERIOD, VDD, 0.0)
@@ -309,3 +348,99 @@ def test_chatter_counts_close_crossings_only():
     assert measure.chatter_count(time, out, VDD / 2, 0) == 8
     assert measure.chatter_count(time, out, VDD / 2, 20e-9) == 0
     assert measure.chatter_count(time, out, VDD / 2, 0, spacing=0.1e-9) == 0
+
+
+def offset_table(vos=0.0, dac_ron=(0.0, 0.0), r1=(100e3, 100e3), rd=(100e3, 100e3), common=0.0, step=0.02):
+    """Pin currents of the first integrator with OTA1's offset, unequal DAC gates and resistors.
+
+    Voltages are taken about VCM. OTA1 holds SP - SN at -vos, and the summing nodes sit at common.
+    dac_ron is the extra resistance of each side's VREFP gate, on the SN and the SP side."""
+    rows = {name: [] for name in ("x", "bit", "in_p", "in_n", "dac_p", "dac_n", "summing")}
+    sn, sp = common + vos / 2, common - vos / 2
+    for bit in (0, 1):
+        for x in (0.0, step):
+            # BS = 1 puts VREFP on the SP side
+            high_on_sp = bit == 1
+            level_p = -VS / 2 if high_on_sp else VS / 2
+            level_n = VS / 2 if high_on_sp else -VS / 2
+            extra_p = 0.0 if high_on_sp else dac_ron[0]
+            extra_n = dac_ron[1] if high_on_sp else 0.0
+            rows["x"].append(x)
+            rows["bit"].append(bit)
+            rows["in_p"].append((x / 2 - sn) / r1[0])
+            rows["in_n"].append((-x / 2 - sp) / r1[1])
+            rows["dac_p"].append((level_p - sn) / (rd[0] + extra_p))
+            rows["dac_n"].append((level_n - sp) / (rd[1] + extra_n))
+            rows["summing"].append(sp - sn)
+    return {name: np.array(values) for name, values in rows.items()}
+
+
+@pytest.mark.parametrize("vos", [1e-3, -2.5e-3])
+def test_offset_is_minus_twice_ota1(vos):
+    offset, ota = measure.zero_input_offset(offset_table(vos=vos))
+    assert offset == pytest.approx(-2 * vos, rel=1e-6)
+    assert ota == pytest.approx(vos, rel=1e-9)
+
+
+def test_offset_of_unequal_dac_gates():
+    # 100 Ohm more on the SN side's VREFP gate: that side's high level falls by 0.3 V * 100 Ohm / 100 kOhm,
+    # which is half of the mean DAC level's error, so the input-referred offset is -150 uV
+    offset, _ = measure.zero_input_offset(offset_table(dac_ron=(100.0, 0.0)))
+    assert offset == pytest.approx(-0.5 * 0.3 * 100 / 100e3, rel=2e-3)
+    offset, _ = measure.zero_input_offset(offset_table(dac_ron=(0.0, 100.0)))
+    assert offset == pytest.approx(0.5 * 0.3 * 100 / 100e3, rel=2e-3)
+
+
+def test_offset_of_unequal_resistors_needs_a_common_mode():
+    # R1 and R1d mismatch alone is a gain error; it makes offset only where the summing nodes
+    # sit away from the paths' common mode
+    offset, _ = measure.zero_input_offset(offset_table(r1=(101e3, 100e3), rd=(100e3, 99e3)))
+    assert abs(offset) < 1e-9
+    offset, _ = measure.zero_input_offset(offset_table(r1=(101e3, 100e3), common=0.01))
+    conductance_p, conductance_n = 1 / 101e3, 1 / 100e3
+    expected = 0.01 * (conductance_n - conductance_p) / ((conductance_p + conductance_n) / 2)
+    assert expected == pytest.approx(99.5e-6, rel=1e-3)
+    assert offset == pytest.approx(expected, rel=1e-6)
+
+
+def test_offset_wiring_errors_fail():
+    table = offset_table(vos=1e-3)
+    with pytest.raises(measure.MeasureError, match="DAC1"):
+        measure.zero_input_offset(dict(table, dac_p=table["dac_p"][[2, 3, 0, 1]], dac_n=table["dac_n"][[2, 3, 0, 1]]))
+    with pytest.raises(measure.MeasureError, match="input"):
+        measure.zero_input_offset(dict(table, in_p=table["in_p"][[1, 0, 3, 2]], in_n=table["in_n"][[1, 0, 3, 2]]))
+    with pytest.raises(measure.MeasureError, match="summing"):
+        measure.zero_input_offset(dict(table, summing=table["summing"] + 0.05))
+
+
+def test_offset_before_and_after_calibration():
+    tables = {16: offset_table(vos=1e-3), 11: offset_table(vos=1.001e-3), 4: offset_table(vos=0.999e-3)}
+    figures = measure.offset_figures(tables, "tt")
+    assert figures["offset_before_mv"] == pytest.approx(-2.0, rel=1e-6)
+    assert figures["offset_after_mv"] == pytest.approx(-2.002, rel=1e-6)
+    assert figures["offset_code_span_uv"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["cal_code"] == 11
+    assert measure.offset_figures(tables, "slow")["offset_after_mv"] == pytest.approx(-1.998, rel=1e-6)
+    with pytest.raises(measure.MeasureError, match="code 21"):
+        measure.offset_figures(tables, "fast")
+    with pytest.raises(measure.MeasureError, match="corner"):
+        measure.offset_figures(tables, "")
+
+
+def test_offset_tables_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no offset_code"):
+        measure.offset_tables(str(tmp_path))
+    table = offset_table(vos=1e-3)
+    names = ["x", "bit", "in_p", "in_n", "dac_p", "dac_n", "summing"]
+    lines = [" ".join(["v-sweep"] + names)]
+    for row in range(4):
+        lines.append(" ".join(f"{value:.10e}" for value in [table["x"][row]] + [table[name][row] for name in names]))
+    (tmp_path / "offset_code16.txt").write_text("\n".join(lines) + "\n")
+    tables = measure.offset_tables(str(tmp_path))
+    assert measure.zero_input_offset(tables[16])[0] == pytest.approx(-2e-3, rel=1e-6)
+    (tmp_path / "offset_code11.txt").write_text("\n".join(lines[:3]) + "\n1e-2 zz\n")
+    with pytest.raises(measure.MeasureError):
+        measure.offset_tables(str(tmp_path))
+    (tmp_path / "offset_code11.txt").write_text("\n".join(lines[:2]) + "\n")
+    with pytest.raises(measure.MeasureError, match="fewer than two"):
+        measure.offset_tables(str(tmp_path))
