@@ -61,6 +61,13 @@ setup=$(last_number 'setup_slack_ns = \(-*[0-9.][0-9.]*\)$' "$run/timing_slow.lo
 hold=$(last_number 'hold_slack_ns = \(-*[0-9.][0-9.]*\)$' "$run/timing_fast.log")
 [ -n "$hold" ] || fail "no hold slack in $run/timing_fast.log"
 
+# power at the typical Liberty, with the activity that power.tcl sets
+PAISA_CAL_RESULTS=$results PAISA_CAL_SDC=$flow_dir/paisa_cal.sdc \
+  openroad -no_init -no_splash -exit -threads 1 "$flow_dir/power.tcl" >"$run/power.log" 2>&1 ||
+  { tail -30 "$run/power.log" >&2; fail "the power report failed, see $run/power.log"; }
+power=$(last_number 'logic_power_uw = \([0-9.][0-9.]*\)$' "$run/power.log")
+[ -n "$power" ] || fail "no logic power in $run/power.log"
+
 electrical=0
 for corner in slow fast; do
   count=$(last_number 'electrical = \([0-9][0-9]*\)$' "$run/timing_$corner.log")
@@ -72,3 +79,4 @@ echo "routing DRC $drc, antenna nets $antenna, unrouted nets $unrouted, slew, ca
 echo "violations = $((drc + antenna + unrouted + electrical))"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
+echo "logic_power_uw = $power"
