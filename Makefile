@@ -90,13 +90,11 @@ plots:
 	@test -n "$(RUN)" || (echo 'make plots needs RUN="label of this run"'; exit 1)
 	$(PYTHON) tools/plot_model.py --params model/corners/tt.txt --corner tt --run "$(RUN)"
 
-# datasheet: doc/datasheet.md from its template, the values of the last make check and the model plots;
-# RUN labels the make check run that left build/signoff/
+# datasheet: doc/datasheet.md from its template, the values and runs of the last make check and the model
+# plots; RUN labels the make check run that left build/signoff/
 datasheet:
 	@test -n "$(RUN)" || (echo 'make datasheet needs RUN="label of the make check run"'; exit 1)
-	$(PYTHON) tools/datasheet.py --run "$(RUN)" \
-	  --params tt=model/corners/tt.txt --params slow=model/corners/slow.txt --params fast=model/corners/fast.txt \
-	  build/signoff/paisa build/signoff/paisa_int1
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" build/signoff/paisa build/signoff/paisa_int1
 
 # review: runs for the design review's findings at tt, each under its own name so that the two runs
 # keep their folders (R3: v2 starts at a rail, R5: +0.4 FS held at the input during calibration)

@@ -117,16 +117,6 @@ def test_limits():
         datasheet.limit({"name": "a"})
 
 
-def test_offset_is_twice_ota1(tmp_path):
-    path = tmp_path / "tt.txt"
-    path.write_text("ota1_offset_mv = 1.25\nota2_offset_mv = -3\n")
-    row = datasheet.offsets([("tt", str(path))]).splitlines()[2]
-    assert row.startswith("| tt | 1.25 | 2.5 | 2.5 |")
-    path.write_text("ota2_offset_mv = -3\n")
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.offsets([("tt", str(path))])
-
-
 def test_fill_needs_every_marker():
     template = "a\n<!-- generated: run -->\nold\n<!-- end of generated run -->\nb\n"
     assert datasheet.fill(template, {"run": "new"}) == ("a\n<!-- generated: run -->\nnew\n"
@@ -137,13 +127,132 @@ def test_fill_needs_every_marker():
         datasheet.fill(template, {})
 
 
+OFFSET_ROW = """
+[[spec]]
+name = "input_offset"
+figure = "offset.offset_after_mv"
+min = -9
+max = 9
+unit = "mV"
+corners = ["tt", "slow"]
+samples = 3
+"""
+
+POWER_ROW = """
+[[spec]]
+name = "power"
+figure = "dc.power_mw"
+max = 7
+unit = "mW"
+corners = ["tt"]
+"""
+
+# three samples at each corner: before, after, OTA1, span across codes in uV
+OFFSET_SAMPLES = {
+    "tt": [(1.0, 1.0, -0.5, 0.001), (2.0, 2.0, -1.0, 0.002), (3.0, 3.0, -1.5, 0.004)],
+    "slow": [(-1.0, -1.0, 0.5, 0.001), (1.0, 1.0, -0.5, 0.001), (0.0, 0.0, 0.0, 0.003)],
+}
+
+DC_PRINT = """error_pct_fs = 0.4
+power_mw = 2.5
+power_bias_mw = 0.25
+power_int1_mw = 0.9
+power_int2_mw = 0.85
+power_comp_mw = 0.4
+power_dac_mw = 0.05
+power_glue_mw = 0.04
+power_load_mw = 0.01
+"""
+
+
+def write_runs(root, offset_samples=OFFSET_SAMPLES, dc_print=DC_PRINT, extra_values=()):
+    """A paisa configuration with an offset and a power row, and the folders of their runs."""
+    folder, _ = write_case(root, TT_FIRST, name="paisa")
+    with open(os.path.join(root, "signoff", "paisa.limits.toml"), "a") as handle:
+        handle.write(OFFSET_ROW + POWER_ROW)
+    values = ["power,tt,2.5,mW,schematic"] + list(extra_values)
+    for corner, samples in offset_samples.items():
+        for index, (before, after, ota, span) in enumerate(samples, 1):
+            run = os.path.join(folder, "spec", "offset", f"{corner}_sample_{index}")
+            os.makedirs(run)
+            with open(os.path.join(run, "post.log"), "w") as handle:
+                handle.write(f"offset_before_mv = {before}\noffset_after_mv = {after}\nota1_offset_mv = {ota}\n"
+                             f"offset_code_span_uv = {span}\ncal_code = {11 if corner == 'tt' else 4}\n")
+            values.append(f"input_offset,{corner} sample {index},{after},mV,schematic")
+    with open(os.path.join(folder, "spec", "values.csv"), "a") as handle:
+        handle.write("\n".join(values) + "\n")
+    os.makedirs(os.path.join(folder, "spec", "dc", "tt"))
+    with open(os.path.join(folder, "spec", "dc", "tt", "post.log"), "w") as handle:
+        handle.write(dc_print)
+    os.makedirs(os.path.join(folder, "spec", "flow", "tt"))
+    with open(os.path.join(folder, "spec", "flow", "tt", "command.log"), "w") as handle:
+        handle.write("routing DRC 0, antenna nets 0\nviolations = 0\nlogic_power_uw = 316.6\n")
+    return folder, datasheet.load_config(os.path.join(root, "signoff", "paisa.toml"))
+
+
+def test_offset_mean_and_sigma(tmp_path):
+    folder, config = write_runs(str(tmp_path))
+    rows = [line.split(" | ") for line in datasheet.offsets(folder, config, "run Y").splitlines()[2:4]]
+    # tt: mean 2, sample sigma 1; OTA1 sigma 0.5 and exactly minus half of each offset, so no rest;
+    # slow: mean 0, sigma 1
+    assert rows[0] == ["| tt", "3", "2.000", "1.000", "11", "2.000", "1.000", "0.500", "0.0 |"]
+    assert rows[1] == ["| slow", "3", "0.000", "1.000", "4", "0.000", "1.000", "0.500", "0.0 |"]
+    assert "differ by at most 0.004 µV (schematic, run Y)" in datasheet.offsets(folder, config, "run Y")
+
+    # the largest span, wherever it is
+    reordered = {"tt": OFFSET_SAMPLES["slow"], "slow": list(reversed(OFFSET_SAMPLES["tt"]))}
+    folder, config = write_runs(str(tmp_path / "reordered"), offset_samples=reordered)
+    assert "differ by at most 0.004 µV" in datasheet.offsets(folder, config, "run Y")
+
+
+def test_offset_rest_after_ota1(tmp_path):
+    # offsets of 1, 2 and 3 mV against OTA1 offsets that leave +10, -10 and 0 uV
+    samples = dict(OFFSET_SAMPLES, tt=[(1.0, 1.0, -0.505, 0.0), (2.0, 2.0, -0.995, 0.0), (3.0, 3.0, -1.5, 0.0)])
+    folder, config = write_runs(str(tmp_path), offset_samples=samples)
+    row = datasheet.offsets(folder, config, "run Y").splitlines()[2]
+    assert row.endswith("| 10.0 |")
+
+
+def test_offset_needs_every_sample_and_the_judged_values(tmp_path):
+    short = dict(OFFSET_SAMPLES, slow=OFFSET_SAMPLES["slow"][:2])
+    folder, config = write_runs(str(tmp_path / "short"), offset_samples=short)
+    with pytest.raises(datasheet.DatasheetError, match="2 offset runs at slow"):
+        datasheet.offsets(folder, config, "run Y")
+
+    folder, config = write_runs(str(tmp_path / "other"), extra_values=["input_offset,tt sample 4,9,mV,schematic"])
+    with pytest.raises(datasheet.DatasheetError, match="not the ones judged"):
+        datasheet.offsets(folder, config, "run Y")
+
+    folder, config = write_runs(str(tmp_path / "garbled"))
+    with open(os.path.join(folder, "spec", "offset", "tt_sample_2", "post.log"), "w") as handle:
+        handle.write("offset_before_mv = 2.0\noffset_after_mv = 2.O\n")
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.offsets(folder, config, "run Y")
+    os.remove(os.path.join(folder, "spec", "offset", "tt_sample_2", "post.log"))
+    with pytest.raises(datasheet.DatasheetError, match="no post.log"):
+        datasheet.offsets(folder, config, "run Y")
+
+
+def test_power_by_block(tmp_path):
+    folder, config = write_runs(str(tmp_path))
+    text = datasheet.power(folder, config, folder, "run Y", "run Z")
+    assert text.startswith("At tt the running modulator draws 2.5 mW from VDD (schematic, run Y).")
+    assert "| first integrator | 0.900 | 36.0% |" in text
+    assert "| comparator | 0.400 | 16.0% |" in text
+    assert "| total, the power row | 2.500 | 100% |" in text
+    assert "adds an estimated 0.317 mW at 64 MHz" in text and "(extracted, run Z)" in text
+
+    folder, config = write_runs(str(tmp_path / "other"), dc_print=DC_PRINT.replace("power_mw = 2.5", "power_mw = 2.6"))
+    with pytest.raises(datasheet.DatasheetError, match="power row judged"):
+        datasheet.power(folder, config, folder, "run Y", "run Z")
+    folder, config = write_runs(str(tmp_path / "missing"), dc_print=DC_PRINT.replace("power_dac_mw = 0.05\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="power_dac_mw"):
+        datasheet.power(folder, config, folder, "run Y", "run Z")
+
+
 def test_whole_datasheet(tmp_path):
     root = str(tmp_path)
-    folder, _ = write_case(root, TT_FIRST + ["power,tt,2.5,mW,schematic"], name="paisa")
-    with open(os.path.join(root, "signoff", "paisa.limits.toml"), "a") as handle:
-        handle.write('[[spec]]\nname = "power"\nfigure = "dc.power_mw"\nmax = 7\nunit = "mW"\ncorners = ["tt"]\n')
-    params = tmp_path / "tt.txt"
-    params.write_text("ota1_offset_mv = 0.5\n")
+    folder, _ = write_runs(root)
     plots = tmp_path / "plots.json"
     plots.write_text(json.dumps({
         "run": "run X", "corner": "tt", "params": "tt.txt", "cal_code": 11, "cal_cycles": 117,
@@ -155,13 +264,31 @@ def test_whole_datasheet(tmp_path):
                                           for name in names))
     out = tmp_path / "out.md"
     arguments = ["--run", "run Y", "--template", str(template), "--out", str(out), "--configs",
-                 os.path.join(root, "signoff"), "--plots", str(plots), "--params", f"tt={params}", folder]
+                 os.path.join(root, "signoff"), "--plots", str(plots), folder]
     assert datasheet.main(arguments) == 0
     text = out.read_text()
     assert text.startswith("<!-- Generated by make datasheet")
     assert "draws 2.5 mW from VDD (schematic, run Y)." in text
+    assert "| tt | 3 | 2.000 | 1.000 | 11 |" in text
     assert "| SNDR (dB) | 8.4 | 65.8 |" in text
     assert "| -60 | -6 |" in text
+
+    # the offset and power from runs of their own, the rest kept from the datasheet just written
+    other, _ = write_runs(str(tmp_path / "other"), offset_samples={
+        "tt": [(0.0, 0.0, 0.0, 0.0), (2.0, 2.0, -1.0, 0.0), (4.0, 4.0, -2.0, 0.0)],
+        "slow": OFFSET_SAMPLES["slow"]})
+    kept = tmp_path / "kept.md"
+    assert datasheet.main(["--template", str(template), "--out", str(kept), "--configs", os.path.join(root, "signoff"),
+                           "--plots", str(plots), "--keep", str(out), "--bench", f"offset={other}=run W",
+                           "--bench", f"dc={other}=run W", "--bench", f"flow={other}=run V"]) == 0
+    text = kept.read_text()
+    assert "| tt | 3 | 2.000 | 2.000 | 11 |" in text
+    assert "(schematic, run W)" in text and "(extracted, run V)" in text
+    assert "The values below come from run Y." in text
+    assert "| gain | ≥ 40 | dB | 45 | 52 | schematic |" in text
+    with pytest.raises(datasheet.DatasheetError, match="all be given"):
+        datasheet.main(["--template", str(template), "--out", str(kept), "--configs", os.path.join(root, "signoff"),
+                        "--plots", str(plots), "--keep", str(out), "--bench", f"offset={other}=run W"])
 
     plots.write_text("{}")
     with pytest.raises(datasheet.DatasheetError):

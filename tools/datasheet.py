@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -9,11 +10,11 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-import plot_model  # noqa: E402
 import results_table  # noqa: E402
 
 COMMAND = "make datasheet (tools/datasheet.py)"
-MARKER = re.compile(r"<!-- generated: (?P<name>[\w ]+) -->\n.*?<!-- end of generated (?P=name) -->", re.DOTALL)
+MARKER = re.compile(r"<!-- generated: (?P<name>[\w ]+) -->\n(?P<body>.*?)\n?<!-- end of generated (?P=name) -->",
+                    re.DOTALL)
 CORNER_ORDER = ["tt", "slow", "fast"]
 
 # The netlist column says schematic or layout. The model's rows, and the command benches whose column
@@ -106,25 +107,134 @@ def characteristics(folder, config):
     return "\n".join(lines) + "\n\n" + "\n".join(definitions), missing
 
 
-def power_sentence(folder, config, run):
+# figures that a bench's script prints, in the folder of each run
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+)_sample_(?P<index>\d+)$")
+PRINTED = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
+RUN_LOGS = ["post.log", "command.log"]
+
+POWER_BLOCKS = [("bias", "bias"), ("int1", "first integrator"),
+                ("int2", "second integrator and calibration path"), ("comp", "comparator"),
+                ("dac", "DAC drivers (three DACs and the bit driver)"),
+                ("glue", "sampler and glue (clock buffer, flip-flop, logic buffers and gates, output buffer)")]
+
+
+def printed_figures(path, names):
+    """The named figures that a run printed as 'name = number'; other lines are left alone."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match and match.group("name") in names:
+            try:
+                found[match.group("name")] = float(match.group("value"))
+            except ValueError:
+                raise DatasheetError(f"{path}: {match.group('name')} = {match.group('value')!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def run_log(folder):
+    for name in RUN_LOGS:
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            return path
+    raise DatasheetError(f"{folder}: no {' or '.join(RUN_LOGS)}")
+
+
+def sample_figures(folder, bench, names):
+    """Figures of every mismatch sample of a bench, by corner, from the log of each sample's run."""
+    base = os.path.join(folder, "spec", bench)
+    try:
+        entries = sorted(os.listdir(base))
+    except OSError as error:
+        raise DatasheetError(f"{base}: {error.strerror}") from None
+    samples = {}
+    for entry in entries:
+        match = SAMPLE_FOLDER.match(entry)
+        if match:
+            figures = printed_figures(run_log(os.path.join(base, entry)), names)
+            samples.setdefault(match.group("corner"), {})[int(match.group("index"))] = figures
+    if not samples:
+        raise DatasheetError(f"{base}: no sample runs")
+    return samples
+
+
+def mean_and_sigma(values):
+    """Mean and sample standard deviation."""
+    if len(values) < 2:
+        raise DatasheetError("a spread needs two samples at least")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def offsets(folder, config, run):
+    """Mean and sigma of the input-referred offset before and after calibration at each corner."""
+    spec = config["rows"].get("input_offset")
+    if spec is None:
+        raise DatasheetError("the configuration has no input_offset row")
+    names = ["offset_before_mv", "offset_after_mv", "ota1_offset_mv", "offset_code_span_uv", "cal_code"]
+    samples = sample_figures(folder, "offset", names)
+    _, values, _, netlists = results_table.read_values(folder)
+    judged = values.get("input_offset", {})
+    lines = ["| Corner | Runs | Before calibration, mean (mV) | Before, σ (mV) | Code after | "
+             "After calibration, mean (mV) | After, σ (mV) | OTA1 offset, σ (mV) | Rest, σ (µV) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    span = 0.0
+    for corner in spec.get("corners", config["corners"]):
+        runs = samples.get(corner, {})
+        if len(runs) < spec.get("samples", 2):
+            raise DatasheetError(f"{folder}: {len(runs)} offset runs at {corner}, the row asks for {spec.get('samples')}")
+        after = [runs[index]["offset_after_mv"] for index in sorted(runs)]
+        if sorted(judged.get(corner, [])) != sorted(after):
+            raise DatasheetError(f"{folder}: the offsets printed at {corner} are not the ones judged in spec/values.csv")
+        codes = {runs[index]["cal_code"] for index in runs}
+        if len(codes) != 1:
+            raise DatasheetError(f"{folder}: more than one calibrated code at {corner}")
+        before = mean_and_sigma([runs[index]["offset_before_mv"] for index in sorted(runs)])
+        calibrated = mean_and_sigma(after)
+        ota = mean_and_sigma([runs[index]["ota1_offset_mv"] for index in sorted(runs)])
+        # what OTA1's offset, at a noise gain of -2, leaves to R1, R1d and the DAC gates
+        rest = mean_and_sigma([1e3 * (runs[index]["offset_before_mv"] + 2 * runs[index]["ota1_offset_mv"])
+                               for index in sorted(runs)])
+        span = max([span] + [runs[index]["offset_code_span_uv"] for index in runs])
+        lines.append(f"| {corner} | {len(runs)} | {before[0]:.3f} | {before[1]:.3f} | {codes.pop():.0f} | "
+                     f"{calibrated[0]:.3f} | {calibrated[1]:.3f} | {ota[1]:.3f} | {rest[1]:.1f} |")
+    where = source(spec, netlists.get("input_offset", set()))
+    return ("\n".join(lines) + f"\n\nIn every run the offsets at codes 16, 11, 4 and 21 differ by at most "
+            f"{span:.2g} µV ({where}, {run}).")
+
+
+def power(folder, config, flow_folder, run, flow_run):
+    """Power by block at tt from the dc run, with the calibration logic's power from the flow."""
+    names = ["power_mw", "power_load_mw"] + [f"power_{block}_mw" for block, _ in POWER_BLOCKS]
+    figures = printed_figures(run_log(os.path.join(folder, "spec", "dc", "tt")), names)
     _, values, units, netlists = results_table.read_values(folder)
-    found = values.get("power", {}).get("tt", [])
-    if len(found) != 1 or "power" not in config["rows"]:
-        raise DatasheetError(f"{folder}: {len(found)} values of the power row at tt, one expected")
+    judged = values.get("power", {}).get("tt", [])
+    if len(judged) != 1 or "power" not in config["rows"]:
+        raise DatasheetError(f"{folder}: {len(judged)} values of the power row at tt, one expected")
+    if not math.isclose(judged[0], figures["power_mw"], rel_tol=1e-5):
+        raise DatasheetError(f"{folder}: the dc run printed {figures['power_mw']} mW, the power row judged {judged[0]}")
+    logic = printed_figures(run_log(os.path.join(flow_folder, "spec", "flow", "tt")), ["logic_power_uw"])
     where = source(config["rows"]["power"], netlists["power"])
-    return f"At tt the running modulator draws {found[0]:.3g} {units['power']} from VDD ({where}, {run})."
-
-
-def offsets(params_files):
-    lines = ["| Corner | OTA1 offset (mV) | Input offset before calibration (mV) | After calibration (mV) | Source |",
-             "|---|---|---|---|---|"]
-    for corner, path in params_files:
-        params = plot_model.read_params(path)
-        if "ota1_offset_mv" not in params:
-            raise DatasheetError(f"{path}: no ota1_offset_mv")
-        offset = params["ota1_offset_mv"]
-        lines.append(f"| {corner} | {offset:.3g} | {2 * offset:.3g} | {2 * offset:.3g} | model, `{path}` |")
-    return "\n".join(lines)
+    total = figures["power_mw"]
+    lines = ["| Block | Power (mW) | Share of the total |", "|---|---|---|"]
+    for block, label in POWER_BLOCKS:
+        value = figures[f"power_{block}_mw"]
+        lines.append(f"| {label} | {value:.3f} | {100 * value / total:.1f}% |")
+    lines.append(f"| the testbench's flip-flop on BS | {figures['power_load_mw']:.3f} | "
+                 f"{100 * figures['power_load_mw'] / total:.1f}% |")
+    lines.append(f"| total, the power row | {total:.3f} | 100% |")
+    return (f"At tt the running modulator draws {total:.3g} {units['power']} from VDD ({where}, {run}).\n\n"
+            + "\n".join(lines)
+            + f"\n\nThe calibration logic, which is co-simulated and draws nothing in ngspice, adds an estimated "
+            f"{logic['logic_power_uw'] / 1e3:.3f} mW at 64 MHz from OpenROAD's report_power on the routed design "
+            f"(extracted, {flow_run}).")
 
 
 def model_plots(path):
@@ -163,42 +273,72 @@ def fill(template, blocks):
     return MARKER.sub(replace, template)
 
 
+def bench_folders(items, default):
+    """BENCH=FOLDER=LABEL overrides of where a bench's runs are and which run made them."""
+    folders = {}
+    for item in items:
+        bench, _, rest = item.partition("=")
+        folder, _, label = rest.partition("=")
+        if not bench or not folder or not label.strip():
+            raise DatasheetError(f"--bench {item}: BENCH=FOLDER=LABEL expected")
+        folders[bench] = (folder, label)
+    return lambda bench: folders.get(bench, default)
+
+
+def generated_blocks(path):
+    """The generated blocks of an earlier datasheet, by name."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    return {match.group("name"): match.group("body") for match in MARKER.finditer(text)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", required=True, help="label of the run that made the values")
+    parser.add_argument("--run", help="label of the run that left the configurations' folders")
     parser.add_argument("--template", default=os.path.join(ROOT, "doc", "datasheet.in.md"))
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     parser.add_argument("--configs", default=os.path.join(ROOT, "signoff"))
     parser.add_argument("--plots", default=os.path.join(ROOT, "doc", "model_plots.json"))
-    parser.add_argument("--params", action="append", required=True, metavar="CORNER=FILE",
-                        help="the model's parameter file of a corner, for the offset")
-    parser.add_argument("--power", default="paisa", help="the configuration whose power row is quoted")
+    parser.add_argument("--power", default="paisa", help="the configuration whose power and offset are quoted")
+    parser.add_argument("--bench", action="append", default=[], metavar="BENCH=FOLDER=LABEL",
+                        help="take the offset, dc or flow runs from another signoff folder, made by the run LABEL")
+    parser.add_argument("--keep", metavar="DATASHEET",
+                        help="copy the blocks that no folder given here writes from an earlier datasheet")
     parser.add_argument("--allow-unmeasured", action="store_true",
                         help="write 'not measured' where a judged row has no value, and exit 0")
-    parser.add_argument("folders", nargs="+", help="signoff's output folder of each configuration")
+    parser.add_argument("folders", nargs="*", help="signoff's output folder of each configuration")
     arguments = parser.parse_args(argv)
-    if not arguments.run.strip():
-        raise DatasheetError("the run label is empty")
-    params_files = []
-    for item in arguments.params:
-        corner, _, path = item.partition("=")
-        if not corner or not path:
-            raise DatasheetError(f"--params {item}: CORNER=FILE expected")
-        params_files.append((corner, path))
+    if arguments.folders and not (arguments.run or "").strip():
+        raise DatasheetError("the folders need the label of the run that left them (--run)")
 
-    blocks = {"run": f"The values below come from {arguments.run}.", "offset": offsets(params_files),
-              "model plots": model_plots(arguments.plots)}
+    blocks = {"model plots": model_plots(arguments.plots)}
+    if arguments.folders:
+        blocks["run"] = f"The values below come from {arguments.run}."
     missing = []
+    main_folder = None
     for folder in arguments.folders:
         name = os.path.basename(os.path.normpath(folder))
         config = load_config(os.path.join(arguments.configs, name + ".toml"))
         blocks[f"characteristics {name}"], unmeasured = characteristics(folder, config)
         missing += [f"{name}: {item}" for item in unmeasured]
         if name == arguments.power:
-            blocks["power"] = power_sentence(folder, config, arguments.run)
+            main_folder = folder
 
-    if "power" not in blocks:
-        raise DatasheetError(f"no folder of the configuration {arguments.power}, whose power row is quoted")
+    where = bench_folders(arguments.bench, (main_folder, arguments.run) if main_folder else None)
+    sources = {bench: where(bench) for bench in ("offset", "dc", "flow")}
+    if all(sources.values()):
+        config = load_config(os.path.join(arguments.configs, arguments.power + ".toml"))
+        blocks["offset"] = offsets(sources["offset"][0], config, sources["offset"][1])
+        blocks["power"] = power(sources["dc"][0], config, sources["flow"][0], sources["dc"][1], sources["flow"][1])
+    elif any(sources.values()):
+        raise DatasheetError("the offset, dc and flow runs must all be given, or none of them")
+
+    if arguments.keep:
+        for name, text in generated_blocks(arguments.keep).items():
+            blocks.setdefault(name, text)
 
     # nothing is written when a judged value is missing, unless asked for
     for item in missing:
@@ -221,6 +361,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (DatasheetError, plot_model.PlotError) as error:
+    except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)

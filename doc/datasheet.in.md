@@ -68,16 +68,23 @@ The drawn core of the first integrator, extracted (`signoff/paisa_int1.toml`):
 
 ## Offset
 
-The first integrator has a noise gain of 2 for OTA1's input offset, so the input-referred offset of the modulator is twice OTA1's offset. The calibration measures R2C2 against Δ with the input disconnected and leaves this offset alone, which is why the two columns agree. The table gives the nominal systematic part, taken from the model's parameter file of each corner, which `make model-corners` wrote from the block testbenches' nominal runs on commit 1073201 (2026-12-22, schematic cells with the drawn core extracted). No mismatch run of the offset is given here.
+The input-referred offset is the bitstream mean at zero input times Vs, so a part with +2 mV of offset reads an input of 0 V as +2 mV. In the running loop the first integrator forces the mean current into its summing nodes to zero, so the offset is set by that integrator alone, and the offsets of OTA2 and the comparator are divided by OTA1's gain. OTA1's offset enters with a noise gain of 2 and the opposite sign, and R1, R1d and the DAC gates add their mismatch.
+
+The offset testbench (`bench/offset.sp`) measures this at DC. OTA1 holds its summing nodes through the closed reset gates, a servo in the testbench puts their common mode where the input and DAC paths carry no common-mode current (as in the loop), and the currents at the input and DAC1 pins are read with DAC1 at each of its two states. The input at which the mean of the two states' net currents vanishes is the one that the loop maps to a mean bit of 0.5. Before calibration means the search's start code 16, and after calibration means the code that the corner calibrated to in the cal testbench. Each corner runs 20 fixed-seed mismatch samples, and the same seed gives the same draw at both codes. The DC method leaves out the DAC's edges, whose asymmetry adds an offset that grows with the toggle rate, and the dc testbench's error at ±0.4 FS includes that term.
 
 <!-- generated: offset -->
 <!-- end of generated offset -->
+
+The two columns agree because the trim switches only capacitors, which carry no current at DC, and the calibration disconnects the input while it runs, so it cannot see or correct the offset. The spread is about twice OTA1's, which is within the budget of σ(Vos) ≤ 1.5 mV for OTA1 (3 mV at the input). The row `input_offset` bounds every sample to ±9 mV, three times that budget's σ at the input.
 
 ## Power
 
 <!-- generated: power -->
 <!-- end of generated power -->
-This is the mean VDD power of the dc testbench while the modulator converts. It excludes the bench's reference and clock sources, and also the calibration logic, which is co-simulated and draws no current in ngspice. Power by block is not measured yet.
+
+This is the mean VDD power of the dc testbench over its two 400-cycle windows at ±0.4 FS. It excludes the bench's reference and clock sources. In that testbench each block group of `paisa_mod_core` takes its own supply pin, which `paisa_mod` joins at VDD. The bias block hands the reference currents of both OTAs and the comparator, and the two hysteresis currents, out of its own supply, so its row includes them and the comparator's row holds only its own branches. The testbench's flip-flop on BS draws from VDD as well and is counted in the total, as it always has been.
+
+The calibration logic is taken from the routed design at the typical Liberty (tt, 25 °C, 1.80 V) with the flow's extracted parasitics. Its activity is that of the running modulator: the clock at 64 MHz, BS toggling 0.15 times per cycle (the idle toggle rate on transistors at tt), and RST_N and MEAS still. OpenSTA propagates that activity through the logic, so registers that hold after the search still get some, and the figure is an upper estimate. About two thirds of it is the clock tree and the clock pins of the 31 flip-flops.
 
 ## Model plots
 
