@@ -102,7 +102,7 @@ These figures come from one run of `.ci/run` on a clean clone of commit 06a80dd 
 
 `make sim` runs the modulator at tt from power-up through calibration with a +0.4 FS step and a −6 dBFS tone at 125 kHz, prints the figures and writes `build/signoff/paisa_sim.sim.sim/spec/sim/tt/paisa_sim.png` with v1, v2 and BS. It takes about an hour, because the transient runs for 30 µs with the extracted core.
 
-`make logic` runs the calibration logic's testbench in Icarus around the loop model, once with each corner's parameters from `model/corners/`, over target codes 0 to 31 with v2 starting at either rail, and the reset test. `make model-corners` rewrites those parameter files from the block runs at tt, slow and fast (`python/paisa_params.py` and the decks in `model/decks/`). `make flow` takes the calibration logic through the kit's OpenROAD flow on sky130hd and prints its routing violations and its setup and hold slack at the slow and fast Liberty with a 5% derate. `make spectrum` runs the modulator at tt with a −6 dBFS tone over 8192 sampler cycles after calibration, outside CI (two to three hours), and copies its spectrum to `doc/spectrum_transistor.png`.
+`make logic` runs the calibration logic's testbench in Icarus around the loop model, once with each corner's parameters from `model/corners/`, over target codes 0 to 31 with v2 starting at either rail, and the reset test. `make model-corners` rewrites those parameter files from the block runs at tt, slow and fast (`python/paisa_params.py` and the decks in `model/decks/`). `make flow` takes the calibration logic through the kit's OpenROAD flow on sky130hd and prints its routing violations, its setup and hold slack at the slow and fast Liberty with a 5% derate, and its power at 64 MHz at the typical Liberty (`flow/power.tcl`, which sets the activity). `make spectrum` runs the modulator at tt with a −6 dBFS tone over 8192 sampler cycles after calibration, outside CI (two to three hours), and copies its spectrum to `doc/spectrum_transistor.png`.
 
 `make check` runs the Python and logic tests and then `signoff run` on every configuration in `signoff/`, side by side, and prints the pending list. The configurations are `paisa.toml` (the whole circuit, with the locked rows), `paisa_int1.toml` (the drawn core: DRC, LVS, extraction and OTA1's loop) and `paisa_crossings.toml` (the calibration at three crossings of the specification's ranges).
 
@@ -119,7 +119,7 @@ The project needs these tools on the path: `signoff` (the sign-off command, whic
 | `spice/` | integrator, calibration path and modulator |
 | `rtl/` | calibration logic and its d_cosim wrapper |
 | `model/` | the loop model, its testbenches, the block decks that give its parameters, and the parameters at each corner |
-| `flow/` | the calibration logic's OpenROAD flow: configuration, constraints, post-CTS repair and timing |
+| `flow/` | the calibration logic's OpenROAD flow: configuration, constraints, post-CTS repair, timing and power |
 | `bench/` | ngspice testbenches, one per row |
 | `python/` | measurements run after the testbenches, the model and logic benches, and the `make sim` and `make spectrum` figures |
 | `tests/` | measurement tests, logic testbenches, planted faults |

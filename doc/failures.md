@@ -22,6 +22,8 @@ Each entry is a failure met in simulation while the blocks were built, with its 
 
 **Loop-gain testbench.** ngspice `meas` lines were printed in the `name = value` form and read as figures. The crossing search is now a vector loop and nothing else prints in that form.
 
+**OTA1's gain read 87 to 95 dB in the stability testbench.** Its information line took the OTA's output stage over the summing nodes at 10 Hz during the probe's voltage injection, and read 95.1 dB at code 0 and 86.8 dB at code 31, against 59.6 dB from the model's integrator deck. The probe forces the current in the load, so at 10 Hz, where the integrator's feedback through C is weak, that ratio is not the gain and it moves with the trim capacitance. The testbench now drives the input differentially at 10 Hz with the probes idle, as the integrator deck does, and reads 59.57 dB at both codes.
+
 ## Trim array and layout
 
 **Trim range short of the RC crossings.** With the fixed part at 0.6·C0 the search pinned at code 0 with res and cap high at 85 °C, and reached code 30 with both low at −40 °C. The RC product spans about 2.1 to 1 over the crossings, more than the 2.07 to 1 of codes 2 to 29. The trim is now 19 fixed and 31 binary units of 38.4 fF per side (4.23 µm squares), so codes 0 to 31 cover 19 to 50 units, about ±45% about the centre.
@@ -121,6 +123,8 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 **Trip points taken where v2 was not ramping.** The cal measurement took every comparator edge inside a seek as a trip point, at the slope of v2 over the 20 ns before it. Three kinds of edge are not trips at that slope. After a seek's count ends with v2 a few mV short of the upper trip, the step that the calibration path puts on v2 when the next phase starts can flip the comparator (slow, seed 2: 160.2 mV at −0.03 V/µs). The first seek of MEAS starts while v2 still moves at the running loop's 6 V/µs. A seek that starts near a trip ramps for only 12 ns, and its 20 ns slope read half the real one. These edges pulled the zero-slope fit of Δ by up to 4 mV. An edge now counts only if v2 ramped steadily over the 8 ns before it, inside the seek and at 0.5 V/µs at least, and known-answer tests cover each case. Read again with this measurement, the cal runs of attempt 2 move by −0.1 to +1.2 points, and slow seed 5 still reads 9.9%.
 
 **Residual, attempt 3.** With both IHYST copies settled within 0.1% 1.08 µs after VDD at slow, the step on OTA2 removed, the cascode replica at 3/4 density and the trip points read as above, the cal runs at tt, slow and fast with 5 seeds read the residual within −3.40 and +2.75% (tt −1.59 to +2.75, slow −3.40 to +2.03, fast −0.07 to +2.71), and the nominal runs 2.19, 1.24 and 2.78%. Δ in the loop reads 298.7 to 303.0 mV. At the crossings the residual reads 0.24% (rc_high_hot), 2.84% (rc_low_cold) and 3.09% (fast_hot_low_supply). These runs are `signoff sim signoff/paisa.toml cal --corner tt,slow,fast --samples 5` and `signoff sim signoff/paisa_crossings.toml cal` on the extracted core. The row is met, and it leaves the pending list.
+
+**Supply probes stopped the dc testbench.** With paisa_mod_core's six block supplies fed from the one VDD source through 0 V probes, KLU stopped on too small a time step at 131.9 ns of the power-up, while the bias block was starting (`signoff sim` of the dc testbench cut to 300 ns, tt). The probes reversed stopped at the same instant, five probes at 132.9 ns, and `rshunt = 1e12` at 146.4 ns, while the DAC probe alone or the four analog probes alone ran through, and so did the sparse solver, about 20% slower. Each block supply now has its own copy of the VDD ramp, the total is the sum of the seven supplies, and the cut deck runs through.
 
 ## Loop model and logic
 
