@@ -75,16 +75,16 @@ The offset testbench (`bench/offset.sp`) measures this at DC. OTA1 holds its sum
 <!-- generated: offset -->
 <!-- end of generated offset -->
 
-The two columns agree because the trim switches only capacitors, which carry no current at DC, and the calibration disconnects the input while it runs, so it cannot see or correct the offset. The spread is about twice OTA1's, which is within the budget of σ(Vos) ≤ 1.5 mV for OTA1 (3 mV at the input). The row `input_offset` bounds every sample to ±9 mV, three times that budget's σ at the input.
+The two columns agree because the trim switches only capacitors, which carry no current at DC, and the calibration disconnects the input while it runs, so it cannot see or correct the offset. The spread is about twice OTA1's, and the last column, the offset plus twice OTA1's own, is the share of R1, R1d and the DAC gates, a few tens of µV at most. OTA1's spread is within the budget of σ(Vos) ≤ 1.5 mV for OTA1 (3 mV at the input). The row `input_offset` bounds every sample to ±9 mV, three times that budget's σ at the input.
 
 ## Power
 
 <!-- generated: power -->
 <!-- end of generated power -->
 
-This is the mean VDD power of the dc testbench over its two 400-cycle windows at ±0.4 FS. It excludes the bench's reference and clock sources. In that testbench each block group of `paisa_mod_core` takes its own supply pin, which `paisa_mod` joins at VDD. The bias block hands the reference currents of both OTAs and the comparator, and the two hysteresis currents, out of its own supply, so its row includes them and the comparator's row holds only its own branches. The testbench's flip-flop on BS draws from VDD as well and is counted in the total, as it always has been.
+This is the mean VDD power of the dc testbench from the start of its 400-cycle window at +0.4 FS to the end of the one at −0.4 FS. It excludes the bench's reference and clock sources. In that testbench each block group of `paisa_mod_core` takes its own supply pin, which `paisa_mod` joins at VDD. The bias block hands the reference currents of both OTAs and the comparator, and the two hysteresis currents, out of its own supply, so its row includes them and the comparator's row holds only its own branches. The testbench's flip-flop on BS draws from VDD as well and is counted in the total, as it always has been.
 
-The calibration logic is taken from the routed design at the typical Liberty (tt, 25 °C, 1.80 V) with the flow's extracted parasitics. Its activity is that of the running modulator: the clock at 64 MHz, BS toggling 0.15 times per cycle (the idle toggle rate on transistors at tt), and RST_N and MEAS still. OpenSTA propagates that activity through the logic, so registers that hold after the search still get some, and the figure is an upper estimate. About two thirds of it is the clock tree and the clock pins of the 31 flip-flops.
+The calibration logic is taken from the routed design at the typical Liberty (tt, 25 °C, 1.80 V) with the flow's extracted parasitics. Its activity is that of the running modulator: the clock at 64 MHz, BS toggling 0.15 times per cycle (the idle toggle rate on transistors at tt), and RST_N and MEAS still. OpenSTA propagates that activity through the logic, so registers that hold after the search still get some, and the figure is an upper estimate. About 70% of it is the clock tree and the 31 flip-flops.
 
 ## Model plots
 

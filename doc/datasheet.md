@@ -144,22 +144,44 @@ The drawn core of the first integrator, extracted (`signoff/paisa_int1.toml`):
 
 ## Offset
 
-The first integrator has a noise gain of 2 for OTA1's input offset, so the input-referred offset of the modulator is twice OTA1's offset. The calibration measures R2C2 against Δ with the input disconnected and leaves this offset alone, which is why the two columns agree. The table gives the nominal systematic part, taken from the model's parameter file of each corner, which `make model-corners` wrote from the block testbenches' nominal runs on commit 1073201 (2026-12-22, schematic cells with the drawn core extracted). No mismatch run of the offset is given here.
+The input-referred offset is the bitstream mean at zero input times Vs, so a part with +2 mV of offset reads an input of 0 V as +2 mV. In the running loop the first integrator forces the mean current into its summing nodes to zero, so the offset is set by that integrator alone, and the offsets of OTA2 and the comparator are divided by OTA1's gain. OTA1's offset enters with a noise gain of 2 and the opposite sign, and R1, R1d and the DAC gates add their mismatch.
+
+The offset testbench (`bench/offset.sp`) measures this at DC. OTA1 holds its summing nodes through the closed reset gates, a servo in the testbench puts their common mode where the input and DAC paths carry no common-mode current (as in the loop), and the currents at the input and DAC1 pins are read with DAC1 at each of its two states. The input at which the mean of the two states' net currents vanishes is the one that the loop maps to a mean bit of 0.5. Before calibration means the search's start code 16, and after calibration means the code that the corner calibrated to in the cal testbench. Each corner runs 20 fixed-seed mismatch samples, and the same seed gives the same draw at both codes. The DC method leaves out the DAC's edges, whose asymmetry adds an offset that grows with the toggle rate, and the dc testbench's error at ±0.4 FS includes that term.
 
 <!-- generated: offset -->
-| Corner | OTA1 offset (mV) | Input offset before calibration (mV) | After calibration (mV) | Source |
-|---|---|---|---|---|
-| tt | 1.28e-08 | 2.57e-08 | 2.57e-08 | model, `model/corners/tt.txt` |
-| slow | 1.18e-08 | 2.36e-08 | 2.36e-08 | model, `model/corners/slow.txt` |
-| fast | 1.27e-07 | 2.54e-07 | 2.54e-07 | model, `model/corners/fast.txt` |
+| Corner | Runs | Before calibration, mean (mV) | Before, σ (mV) | Code after | After calibration, mean (mV) | After, σ (mV) | OTA1 offset, σ (mV) | Rest, σ (µV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 20 | -0.188 | 2.438 | 11 | -0.188 | 2.438 | 1.220 | 12.0 |
+| slow | 20 | -0.280 | 2.638 | 4 | -0.280 | 2.638 | 1.319 | 35.3 |
+| fast | 20 | -0.084 | 2.233 | 21 | -0.084 | 2.233 | 1.116 | 6.9 |
+
+In every run the offsets at codes 16, 11, 4 and 21 differ by at most 1.6e-05 µV (schematic, `signoff sim signoff/paisa.toml offset --corner tt,slow,fast --samples 20` on commit 7a930e6 (2026-12-23)).
 <!-- end of generated offset -->
+
+The two columns agree because the trim switches only capacitors, which carry no current at DC, and the calibration disconnects the input while it runs, so it cannot see or correct the offset. The spread is about twice OTA1's, and the last column, the offset plus twice OTA1's own, is the share of R1, R1d and the DAC gates, a few tens of µV at most. OTA1's spread is within the budget of σ(Vos) ≤ 1.5 mV for OTA1 (3 mV at the input). The row `input_offset` bounds every sample to ±9 mV, three times that budget's σ at the input.
 
 ## Power
 
 <!-- generated: power -->
-At tt the running modulator draws 2.55 mW from VDD (schematic, make check on a clean clone of commit 06a80dd, 2026-12-22, 18:58 to 20:10 UTC).
+At tt the running modulator draws 2.55 mW from VDD (schematic, `signoff sim signoff/paisa.toml dc --corner tt --samples 0` on commit 7a930e6 (2026-12-23)).
+
+| Block | Power (mW) | Share of the total |
+|---|---|---|
+| bias | 0.258 | 10.1% |
+| first integrator | 1.019 | 39.9% |
+| second integrator and calibration path | 0.956 | 37.5% |
+| comparator | 0.304 | 11.9% |
+| DAC drivers (three DACs and the bit driver) | 0.006 | 0.2% |
+| sampler and glue (clock buffer, flip-flop, logic buffers and gates, output buffer) | 0.006 | 0.2% |
+| the testbench's flip-flop on BS | 0.001 | 0.1% |
+| total, the power row | 2.551 | 100% |
+
+The calibration logic, which is co-simulated and draws nothing in ngspice, adds an estimated 0.317 mW at 64 MHz from OpenROAD's report_power on the routed design (extracted, `signoff sim signoff/paisa.toml flow` on commit 7a930e6 (2026-12-23)).
 <!-- end of generated power -->
-This is the mean VDD power of the dc testbench while the modulator converts. It excludes the bench's reference and clock sources, and also the calibration logic, which is co-simulated and draws no current in ngspice. Power by block is not measured yet.
+
+This is the mean VDD power of the dc testbench from the start of its 400-cycle window at +0.4 FS to the end of the one at −0.4 FS. It excludes the bench's reference and clock sources. In that testbench each block group of `paisa_mod_core` takes its own supply pin, which `paisa_mod` joins at VDD. The bias block hands the reference currents of both OTAs and the comparator, and the two hysteresis currents, out of its own supply, so its row includes them and the comparator's row holds only its own branches. The testbench's flip-flop on BS draws from VDD as well and is counted in the total, as it always has been.
+
+The calibration logic is taken from the routed design at the typical Liberty (tt, 25 °C, 1.80 V) with the flow's extracted parasitics. Its activity is that of the running modulator: the clock at 64 MHz, BS toggling 0.15 times per cycle (the idle toggle rate on transistors at tt), and RST_N and MEAS still. OpenSTA propagates that activity through the logic, so registers that hold after the search still get some, and the figure is an upper estimate. About 70% of it is the clock tree and the 31 flip-flops.
 
 ## Model plots
 
