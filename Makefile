@@ -13,7 +13,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist layout merged layout-plot cosim logic flow model-corners sim spectrum plots datasheet review crossings check test signoff clean
+.PHONY: all netlist layout merged layout-plot cosim logic flow model-corners sim spectrum plots datasheet costs review crossings check test signoff clean
 
 all: netlist cosim layout merged
 
@@ -96,6 +96,10 @@ plots:
 datasheet:
 	@test -n "$(RUN)" || (echo 'make datasheet needs RUN="label of the make check run"'; exit 1)
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" build/signoff/paisa build/signoff/paisa_int1
+
+# costs: the run-cost tables of doc/verification.md from the run folders of the last make check
+costs:
+	$(PYTHON) tools/run_costs.py doc/verification.md $(CONFIGS:signoff/%.toml=build/signoff/%)
 
 # review: runs for the design review's findings at tt, each under its own name so that the two runs
 # keep their folders (R3: v2 starts at a rail, R5: +0.4 FS held at the input during calibration)
