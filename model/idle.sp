@@ -9,7 +9,14 @@
 .param tclk = {1/fclk}
 .param tvdd = 100n
 .param trel = {2.2u}
-.param tend = {trel+650*tclk}
+
+* The run stops @AFTER_DONE@ cycles after CAL_DONE rises. The calibration takes at most 160 cycles,
+* so tend is only reached when CAL_DONE comes late or never, and then the window is not resumed.
+.param tend = {trel+(160+@AFTER_DONE@)*tclk}
+.csparam crelease = {trel}
+.csparam cafter = {@AFTER_DONE@*tclk}
+.csparam chalf = {vdd/2}
+.csparam clatest = {trel+160*tclk}
 
 * supply, ramped from zero
 vdd vdd 0 pwl(0 0 10n 0 {10n+tvdd} {vdd})
@@ -50,7 +57,23 @@ cbs BS 0 20f
 set num_threads=1
 save v(CLK) v(BS) v(CAL_DONE) v(T4) v(T3) v(T2) v(T1) v(T0) v(xdut.comp)
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+
+* to the reset release, then to CAL_DONE, then to the end of the idle window
+set release = "$&crelease"
+set half = "$&chalf"
+stop when time > $release
 run
+delete all
+stop when v(CAL_DONE) > $half
+resume
+let done = time[length(time)-1]
+if done < clatest
+  let last = done + cafter
+  set last = "$&last"
+  delete all
+  stop when time > $last
+  resume
+end
 
 let clk = v(CLK)
 let bs = v(BS)

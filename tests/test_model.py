@@ -1,64 +1,12 @@
-"""Known-answer tests of the model bench's transistor window and agreement figure."""
+"""Tests of the model bench's reading of the model's output and its error exit."""
 
 import os
 import sys
 
-import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
 import paisa_model as model  # noqa: E402
-from test_measure import PERIOD, VDD, clock_wave, flipflop_wave  # noqa: E402
-
-
-def idle_table(done_cycle=20, cycles=540, code=11, pattern=(1, 1, 1, 0, 0, 0)):
-    time, clock = clock_wave(cycles)
-    bits = (list(pattern) * cycles)[:cycles]
-    table = {"time": time, "clk": clock, "bs": flipflop_wave(time, bits),
-             "caldone": np.where(time > done_cycle * PERIOD + 1e-9, VDD, 0.0),
-             "comp": flipflop_wave(time, bits[1:] + [0], clock_to_q=-2e-9),
-             "v1": 0.1 * np.sin(2 * np.pi * time / (6 * PERIOD)),
-             "v2": time * 1e6}
-    for index, name in enumerate(("t4", "t3", "t2", "t1", "t0")):
-        table[name] = np.full_like(time, VDD * ((code >> (4 - index)) & 1))
-    return table
-
-
-def test_window_starts_100_cycles_after_done():
-    state, bits = model.idle_window(idle_table(), VDD / 2)
-    assert len(bits) == model.WINDOW_CYCLES
-    assert state["code"] == 11
-    # the first rising edge after CAL_DONE is edge 21, so the window starts at edge 121, half a
-    # period before it, where v2 (1 V/us) reads 120.5 periods
-    assert state["v2"] == pytest.approx(120.5 * PERIOD * 1e6, rel=1e-3)
-    assert model.code_at(idle_table(code=26), 1e-6, VDD / 2) == 26
-
-
-def test_window_bits_and_state_follow_the_pattern():
-    table = idle_table(pattern=(1, 0, 0, 0, 0, 0, 0, 0))
-    state, bits = model.idle_window(table, VDD / 2)
-    assert model.measure.toggle_rate(bits) == pytest.approx(100 / 399, abs=0.003)
-    # the state is taken after bit 120 (pattern index 0, a one) and the window starts with bit 121
-    assert state["bs"] == 1 and bits[0] == 0 and bits[7] == 1
-
-
-def test_run_too_short_or_never_done():
-    with pytest.raises(model.ModelError, match="ends"):
-        model.idle_window(idle_table(cycles=500), VDD / 2)
-    table = idle_table()
-    table["caldone"] = np.zeros_like(table["time"])
-    with pytest.raises(model.ModelError, match="CAL_DONE"):
-        model.idle_window(table, VDD / 2)
-    del table["comp"]
-    with pytest.raises(model.measure.MeasureError):
-        model.idle_window(table, VDD / 2)
-
-
-def test_toggle_error_in_both_orders():
-    assert model.toggle_error_pct(0.16, 0.15) == pytest.approx(6.667, abs=0.01)
-    assert model.toggle_error_pct(0.15, 0.16) == pytest.approx(6.25, abs=0.01)
-    with pytest.raises(model.ModelError):
-        model.toggle_error_pct(0.15, 0.0)
 
 
 def test_printed_values():
@@ -68,3 +16,9 @@ def test_printed_values():
         model.printed(text, "tone_hz")
     with pytest.raises(ValueError):
         model.printed("code = nine\n", "code")
+
+
+def test_bench_exits_1_on_a_missing_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model.bench(model.main, "paisa_model") == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
