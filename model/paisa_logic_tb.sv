@@ -100,7 +100,7 @@ module paisa_logic_tb;
     meas = 0;
     @(posedge clk);
     #1 rst_n = 0;
-    loop.set_state(loop.ota1_offset_mv * 1e-3, start, start > 0.0, start > 0.0);
+    loop.set_state(loop.ota1_offset_mv * 1e-3, start, start > 0.0, start > 0.0, 0.0, 0.0);
     if (at_once) #0.1 rst_n = 1;
     else begin
       repeat (4) @(posedge clk);
@@ -131,7 +131,9 @@ module paisa_logic_tb;
     lower = (loop.comp_offset_mv - loop.comp_delta_mv / 2.0) * 1e-3;
     slope = (loop.dac2_gain * vs + (summing_offset() > 0.0 ? summing_offset() : -summing_offset()))
             / tau2_ns(target, 1'b1);
-    overshoot = slope * (PERIOD + loop.comp_delay_ns + loop.dac_delay_ns + loop.dac_edge_ns + 2.0 * ota2_lag_ns());
+    overshoot = slope * (PERIOD + loop.comp_delay_ns + loop.dac_delay_ns + loop.res_delay_ns
+                         + (loop.dac_skew_ns > 0.0 ? loop.dac_skew_ns : -loop.dac_skew_ns) / 2.0
+                         + loop.dac_edge_ns + 2.0 * ota2_lag_ns());
     toggles = 0;
     high = loop.v2;
     low = loop.v2;

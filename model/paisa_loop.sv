@@ -4,7 +4,10 @@
 // reset gate's time constant on C2 and the sampler's clock-to-Q towards the logic, which are fixed
 // below. Each time constant is taken as linear in the trim code between codes 0 and 31, which puts
 // code 16 about 0.4% below the block run. Time advances in steps of PERIOD/STEPS, and each
-// comparator crossing is placed inside its step by linear interpolation.
+// comparator crossing is placed inside its step by linear interpolation. The poly's own capacitance
+// delays the current of the DAC resistors and of R2 into their summing nodes, so the DAC steps and
+// v1 reach the integrators res_delay_ns late. The input's own delay through R1 is left out, because
+// it only delays the tone.
 `timescale 1ns / 1ps
 
 module paisa_loop #(
@@ -39,13 +42,14 @@ module paisa_loop #(
   real ota1_gain_db, ota2_gain_db, ota1_ugbw_mhz, ota2_ugbw_mhz;
   real ota1_offset_mv, ota2_offset_mv;
   real comp_delta_mv, comp_offset_mv, comp_delay_ns;
-  real dac_delay_ns, dac_edge_ns;
+  real dac_delay_ns, dac_edge_ns, dac_skew_ns, res_delay_ns;
   real in_ron_ohm, in_ron_a1_per_v, in_ron_a2_per_v2, r1_ohm;
   real noise_uv;
 
   // state, V
   real w1 = 0.0, w2 = 0.0;  // ideal integrator outputs
   real v1 = 0.0, v2 = 0.0;  // outputs behind the OTAs' loop poles
+  real v1_late = 0.0;       // v1 as the second integrator's summing node sees it through R2
   logic comp_state = 1'b0;
   logic bit_q = 1'b0;
   real dac_from = -1.0, dac_to = -1.0, dac_start = 0.0;
@@ -79,6 +83,8 @@ module paisa_loop #(
     else if (name == "comp_delay_ns") comp_delay_ns = value;
     else if (name == "dac_delay_ns") dac_delay_ns = value;
     else if (name == "dac_edge_ns") dac_edge_ns = value;
+    else if (name == "dac_skew_ns") dac_skew_ns = value;
+    else if (name == "res_delay_ns") res_delay_ns = value;
     else if (name == "in_ron_ohm") in_ron_ohm = value;
     else if (name == "in_ron_a1_per_v") in_ron_a1_per_v = value;
     else if (name == "in_ron_a2_per_v2") in_ron_a2_per_v2 = value;
@@ -88,7 +94,7 @@ module paisa_loop #(
   endtask
 
   // Icarus compares strings in a case statement wrongly at run time, so the names go through an
-  // if-chain. Lines starting with # are comments, and all 25 names must be there.
+  // if-chain. Lines starting with # are comments, and all 27 names must be there.
   task automatic load(input string path);
     int file, count, found;
     string line, name;
@@ -107,8 +113,9 @@ module paisa_loop #(
       end
     end
     $fclose(file);
-    if (found != 25) $fatal(1, "paisa_loop: %0d parameters in %s, 25 expected", found, path);
-    if (comp_delay_ns <= DT || dac_edge_ns <= 0.0 || ota1_ugbw_mhz <= 0.0 || ota2_ugbw_mhz <= 0.0)
+    if (found != 27) $fatal(1, "paisa_loop: %0d parameters in %s, 27 expected", found, path);
+    if (comp_delay_ns <= DT || dac_edge_ns <= 0.0 || ota1_ugbw_mhz <= 0.0 || ota2_ugbw_mhz <= 0.0 ||
+        res_delay_ns <= 0.0)
       $fatal(1, "paisa_loop: delay, edge or bandwidth out of the model's range in %s", path);
 
     // white input noise over the step's Nyquist band, scaled from the in-band rms (1 kHz to 250 kHz)
@@ -130,10 +137,14 @@ module paisa_loop #(
   endfunction
 
   // state from elsewhere, for a run that starts from the transistor state
-  task automatic set_state(input real v1_start, input real v2_start, input logic comp_start, input logic bit_start);
-    w1 = v1_start;
+  // Each OTA's ideal output leads its output by the slope times the loop pole's time constant, and
+  // the delayed v1 trails v1, so the slopes (V/ns) complete the state.
+  task automatic set_state(input real v1_start, input real v2_start, input logic comp_start, input logic bit_start,
+                           input real v1_slope, input real v2_slope);
+    w1 = v1_start + v1_slope / (2.0 * PI * ota1_ugbw_mhz * 1e-3);
     v1 = v1_start;
-    w2 = v2_start;
+    v1_late = v1_start - v1_slope * res_delay_ns;
+    w2 = v2_start + v2_slope / (2.0 * PI * ota2_ugbw_mhz * 1e-3);
     v2 = v2_start;
     comp_state = comp_start;
     raw = comp_start;
@@ -151,10 +162,12 @@ module paisa_loop #(
     BS <= #0.3 COMP;
     dac_from <= dac_level($realtime);
     dac_to <= COMP ? 1.0 : -1.0;
-    dac_start <= $realtime + dac_delay_ns - dac_edge_ns / 2.0;
+    dac_start <= $realtime + dac_delay_ns + (COMP ? dac_skew_ns : -dac_skew_ns) / 2.0 + res_delay_ns
+                 - dac_edge_ns / 2.0;
   end
 
-  // DAC far end, -1 to +1, a linear edge of dac_edge_ns centred dac_delay_ns after the clock
+  // DAC current at the summing nodes, -1 to +1: a linear edge of dac_edge_ns, centred res_delay_ns
+  // after the far end's step, which comes dac_skew_ns later after BS rises than after it falls
   function automatic real dac_level(input real at);
     real fraction;
     fraction = (at - dac_start) / dac_edge_ns;
@@ -197,7 +210,8 @@ module paisa_loop #(
       v1 = v1 + (w1 - v1) * (1.0 - $exp(-2.0 * PI * ota1_ugbw_mhz * 1e-3 * DT));
     end
 
-    // second integrator: v1 and DAC2, and the Rcal path while calibrating
+    // second integrator: v1 through R2 and DAC2, and the Rcal path while calibrating
+    v1_late = v1_late + (v1 - v1_late) * (1.0 - $exp(-DT / res_delay_ns));
     cal_enable = CAL_RUN && (!CAL_SEEK || (CAL_UP ^ comp_state));
     cal = cal_enable ? (CAL_UP ? -1.0 : 1.0) * cal_gain * dac2_gain * VS : 0.0;
     v2_old = v2;
@@ -209,7 +223,7 @@ module paisa_loop #(
       w2 = w2 * $exp(-DT / RESET_TAU);
       v2 = w2;
     end else begin
-      w2 = w2 - (v1 - gain2 * ota2_offset_mv * 1e-3 + (dac2_on ? dac2_gain * y : 0.0) + cal) * DT / t2
+      w2 = w2 - (v1_late - gain2 * ota2_offset_mv * 1e-3 + (dac2_on ? dac2_gain * y : 0.0) + cal) * DT / t2
               - gain2 * w2 * DT / (a2 * t2);
       v2 = v2 + (w2 - v2) * (1.0 - $exp(-2.0 * PI * ota2_ugbw_mhz * 1e-3 * DT));
     end

@@ -56,7 +56,7 @@ module paisa_model_tb;
   initial begin
     string params, bitstream, state, mode;
     int samples, bin, settle, cycles, file, count, code, comp_start, bit_start, noise;
-    real level, v1_start, v2_start;
+    real level, v1_start, v2_start, v1_slope, v2_slope;
 
     if (!$value$plusargs("params=%s", params)) $fatal(1, "+params=FILE is needed");
     if (!$value$plusargs("bitstream=%s", bitstream)) $fatal(1, "+bitstream=FILE is needed");
@@ -77,14 +77,14 @@ module paisa_model_tb;
       if (!$value$plusargs("state=%s", state)) $fatal(1, "+state=FILE is needed");
       file = $fopen(state, "r");
       if (file == 0) $fatal(1, "cannot open %s", state);
-      count = $fscanf(file, "code = %d\nv1 = %f\nv2 = %f\ncomp = %d\nbs = %d\n", code, v1_start, v2_start,
-                      comp_start, bit_start);
+      count = $fscanf(file, "code = %d\nv1 = %f\nv2 = %f\ncomp = %d\nbs = %d\nv1_slope = %f\nv2_slope = %f\n",
+                      code, v1_start, v2_start, comp_start, bit_start, v1_slope, v2_slope);
       $fclose(file);
-      if (count != 5) $fatal(1, "%s: %0d of 5 state values read", state, count);
+      if (count != 7) $fatal(1, "%s: %0d of 7 state values read", state, count);
       forced = 1;
       forced_code = code[4:0];
       @(negedge clk);
-      loop.set_state(v1_start, v2_start, comp_start[0], bit_start[0]);
+      loop.set_state(v1_start, v2_start, comp_start[0], bit_start[0], v1_slope, v2_slope);
       record(bitstream, samples, 0.0, 0.0);
       $display("code = %0d", code);
       $finish;

@@ -18,6 +18,12 @@ WINDOW_CYCLES = 400
 # The deck stops two cycles after the window's last edge, so that its last bit is read inside the run.
 AFTER_DONE_CYCLES = SETTLE_CYCLES + WINDOW_CYCLES + 2
 
+# v1 and v2 slopes at the window's start, by a centred difference that a comparator's 1 ns kick on v2
+# hardly moves
+SLOPE_SPAN = 4e-9
+
+STATE_NAMES = ("code", "v1", "v2", "comp", "bs", "v1_slope", "v2_slope")
+
 
 def code_at(table, at, threshold):
     """Trim code from the T4 to T0 pins at a time."""
@@ -25,6 +31,12 @@ def code_at(table, at, threshold):
     for name in ("t4", "t3", "t2", "t1", "t0"):
         code = 2 * code + int(measure.sample(table["time"], table[name], at) > threshold)
     return code
+
+
+def slope_at(time, value, at, span=SLOPE_SPAN):
+    """Slope in V/ns by the centred difference over span."""
+    half = span / 2
+    return 1e-9 * float(measure.sample(time, value, at + half) - measure.sample(time, value, at - half)) / span
 
 
 def idle_window(table, threshold):
@@ -50,6 +62,8 @@ def idle_window(table, threshold):
         "v2": float(measure.sample(time, v2, start)),
         "comp": int(measure.sample(time, comparator, start) > threshold),
         "bs": int(measure.sample(time, bitstream, start) > threshold),
+        "v1_slope": slope_at(time, v1, start),
+        "v2_slope": slope_at(time, v2, start),
     }
     return state, bits
 
@@ -62,7 +76,7 @@ def toggle_error_pct(model_rate, transistor_rate):
 
 def write_state(path, state):
     with open(path, "w") as handle:
-        for name in ("code", "v1", "v2", "comp", "bs"):
+        for name in STATE_NAMES:
             value = state[name]
             handle.write(f"{name} = {value:.9g}\n" if isinstance(value, float) else f"{name} = {value}\n")
 

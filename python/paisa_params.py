@@ -25,7 +25,7 @@ NAMES = [
     "ota1_gain_db", "ota2_gain_db", "ota1_ugbw_mhz", "ota2_ugbw_mhz",
     "ota1_offset_mv", "ota2_offset_mv",
     "comp_delta_mv", "comp_offset_mv", "comp_delay_ns",
-    "dac_delay_ns", "dac_edge_ns",
+    "dac_delay_ns", "dac_edge_ns", "dac_skew_ns", "res_delay_ns",
     "in_ron_ohm", "in_ron_a1_per_v", "in_ron_a2_per_v2", "r1_ohm",
     "noise_uv",
 ]
@@ -245,6 +245,38 @@ def edge_figures(time, clock, signals, supply, start=EDGE_START, before=4e-9, af
     return float(np.mean(delays)), float(np.mean(edges))
 
 
+def charge_delays(time, clock, signal, supply, start=EDGE_START, before=2e-9, after=12e-9):
+    """Delays of the rising and the falling step of a signal after the clock edges that start them.
+
+    Each delay is the area between the step and an ideal step at its clock edge, over the step's
+    height. It is the delay of the charge that the step carries, which is what an integrator sees."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    clock_edges = crossings(time, np.asarray(clock, dtype=float), supply / 2, True)
+    clock_edges = clock_edges[(clock_edges > start + before) & (clock_edges < time[-1] - after)]
+    late = time > start
+    if not np.any(late):
+        raise ParamError("DAC charge: no samples after the supply ramp")
+    largest = np.ptp(signal[late])
+    if largest <= 0:
+        raise ParamError("DAC charge: the signal does not step")
+    delays = {True: [], False: []}
+    for edge in clock_edges:
+        first = np.interp(edge - before, time, signal)
+        final = np.interp(edge + after, time, signal)
+        if abs(final - first) < 0.5 * largest:
+            continue
+        window = (time > edge - before) & (time < edge + after)
+        t = np.concatenate([[edge - before], time[window], [edge + after]])
+        fraction = (np.interp(t, time, signal) - first) / (final - first)
+        lag = np.where(t >= edge, 1.0 - fraction, -fraction)
+        delays[final > first].append(float(np.sum(0.5 * (lag[1:] + lag[:-1]) * np.diff(t))))
+    if len(delays[True]) != 1 or len(delays[False]) != 1:
+        raise ParamError(f"DAC charge: {len(delays[True])} rising and {len(delays[False])} falling steps, "
+                         "expected 1 and 1")
+    return delays[True][0], delays[False][0]
+
+
 def dac_gains(table):
     """DAC1, DAC2 and Rcal gains from the swept operating points of the gain deck.
 
@@ -395,6 +427,14 @@ def measure_all(workdir, header=None, netlist=None):
     delay, rise = edge_figures(column(edge, "time"), column(edge, "clk"),
                                [column(edge, "farp"), column(edge, "farn")], supply)
     figures["dac_delay_ns"], figures["dac_edge_ns"] = 1e9 * delay, 1e9 * rise
+
+    # BS = 1 puts VREFP on DAC1's far end on the INN side
+    far = charge_delays(column(edge, "time"), column(edge, "clk"),
+                        column(edge, "farn") - column(edge, "farp"), supply)
+    held = charge_delays(column(edge, "time"), column(edge, "clk"),
+                         column(edge, "heldn") - column(edge, "heldp"), supply)
+    figures["dac_skew_ns"] = 1e9 * (held[0] - held[1])
+    figures["res_delay_ns"] = 1e9 * (np.mean(held) - np.mean(far))
 
     for name in NAMES:
         if name not in figures or not math.isfinite(figures[name]):

@@ -34,6 +34,16 @@ def test_window_starts_100_cycles_after_done():
     assert agreement.code_at(idle_table(code=26), 1e-6, VDD / 2) == 26
 
 
+def test_state_slopes():
+    state, _ = agreement.idle_window(idle_table(), VDD / 2)
+    # v2 rises at 1 V/us; v1 = 0.1 sin(w t) is about 30 degrees into a rising quarter at the window's
+    # start, where its slope is w sqrt(0.1^2 - v1^2)
+    assert state["v2_slope"] == pytest.approx(1e-3, rel=1e-6)
+    omega = 2 * np.pi / (6 * PERIOD)
+    assert 0.04 < state["v1"] < 0.06
+    assert state["v1_slope"] == pytest.approx(1e-9 * omega * np.sqrt(0.1 ** 2 - state["v1"] ** 2), rel=0.01)
+
+
 def test_window_bits_and_state_follow_the_pattern():
     table = idle_table(pattern=(1, 0, 0, 0, 0, 0, 0, 0))
     state, bits = agreement.idle_window(table, VDD / 2)
@@ -77,5 +87,9 @@ def test_toggle_error_in_both_orders():
 
 def test_state_file_round_trip(tmp_path):
     path = tmp_path / "state.txt"
-    agreement.write_state(path, {"code": 4, "v1": -0.123456789, "v2": 0.25, "comp": 1, "bs": 0})
-    assert path.read_text() == "code = 4\nv1 = -0.123456789\nv2 = 0.25\ncomp = 1\nbs = 0\n"
+    agreement.write_state(path, {"code": 4, "v1": -0.123456789, "v2": 0.25, "comp": 1, "bs": 0,
+                                 "v1_slope": 0.004, "v2_slope": -0.0055})
+    assert path.read_text() == ("code = 4\nv1 = -0.123456789\nv2 = 0.25\ncomp = 1\nbs = 0\n"
+                                "v1_slope = 0.004\nv2_slope = -0.0055\n")
+    with pytest.raises(KeyError):
+        agreement.write_state(path, {"code": 4, "v1": 0.1, "v2": 0.2, "comp": 1, "bs": 0})

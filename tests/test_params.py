@@ -229,6 +229,39 @@ def test_edge_missing_step_fails():
         params.edge_figures(time, clock, [high, np.full_like(time, 0.9)], VDD)
 
 
+def charge_wave(delay_rise=1.2e-9, delay_fall=0.8e-9, tau=1e-9):
+    """Steps from edge 8 to edge 11, each an exponential of tau after its own delay."""
+    time = np.arange(0, 200e-9, 2e-12)
+    phase = ((time - PERIOD / 2) / PERIOD) % 1
+    clock = np.where(phase < 0.5, VDD, 0.0)
+    clock[time < PERIOD / 2] = 0.0
+
+    def settled(start):
+        return np.where(time > start, 1 - np.exp(-np.clip(time - start, 0, None) / tau), 0.0)
+
+    return time, clock, 1e-6 * (settled(8.5 * PERIOD + delay_rise) - settled(11.5 * PERIOD + delay_fall))
+
+
+@pytest.mark.parametrize("rise, fall", [(1.2e-9, 0.8e-9), (0.8e-9, 1.2e-9)])
+def test_charge_delay_of_each_step(rise, fall):
+    # an exponential step carries its charge one time constant after it starts
+    time, clock, signal = charge_wave(rise, fall, tau=1e-9)
+    rising, falling = params.charge_delays(time, clock, signal, VDD)
+    assert rising == pytest.approx(rise + 1e-9, abs=5e-12)
+    assert falling == pytest.approx(fall + 1e-9, abs=5e-12)
+    rising, falling = params.charge_delays(time, clock, -signal, VDD)
+    assert rising == pytest.approx(fall + 1e-9, abs=5e-12)
+    assert falling == pytest.approx(rise + 1e-9, abs=5e-12)
+
+
+def test_charge_delay_needs_one_step_each_way():
+    time, clock, signal = charge_wave()
+    with pytest.raises(params.ParamError, match="1 rising and 0 falling"):
+        params.charge_delays(time, clock, np.where(time < 150e-9, signal, 1e-6), VDD)
+    with pytest.raises(params.ParamError, match="does not step"):
+        params.charge_delays(time, clock, np.zeros_like(time), VDD)
+
+
 # DAC gains
 
 def gain_table(dac1=0.98, dac2=0.97, cal=0.5, resistance=1e5, vs=0.6):

@@ -36,17 +36,20 @@ cwclk clkb 0 10f
 
 * DAC1 and DAC2, each into the core's Rd units ending at a held summing node
 * Only Rd and its own poly capacitance load the far end, so the rest of the integrator is left
-* out to keep the 10 ps steps affordable.
+* out to keep the 10 ps steps affordable. The current into DAC1's held ends is sensed, because the
+* poly's own capacitance delays it behind the far end.
 xdac1 bsd vdd vrefp vrefn d1n d1p vdd 0 paisa_dac
 xdac2 bsd vdd vrefp vrefn d2p d2n vdd 0 paisa_dac
 xr1p1 d1p r1p1 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
 xr1p2 r1p1 r1p2 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
 xr1p3 r1p2 r1p3 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
-xr1p4 r1p3 vcm 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
+xr1p4 r1p3 h1p 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
 xr1n1 d1n r1n1 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
 xr1n2 r1n1 r1n2 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
 xr1n3 r1n2 r1n3 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
-xr1n4 r1n3 vcm 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
+xr1n4 r1n3 h1n 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
+vh1p h1p vcm 0
+vh1n h1n vcm 0
 xr2p1 d2p r2p1 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
 xr2p2 r2p1 r2p2 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
 xr2p3 r2p2 r2p3 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
@@ -62,12 +65,14 @@ xr2n4 r2n3 vcm 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(d1p) v(d1n)
+save v(clk) v(d1p) v(d1n) i(vh1p) i(vh1n)
 run
 let clk = v(clk)
 let farp = v(d1p)
 let farn = v(d1n)
-wrdata params_edge.txt clk farp farn
+let heldp = i(vh1p)
+let heldn = i(vh1n)
+wrdata params_edge.txt clk farp farn heldp heldn
 echo "edge_done = 1"
 .endc
 .end
