@@ -6,8 +6,7 @@
 .param tclk = {1/fclk}
 .param tvdd = 100n
 .param trel = {2.2u}
-* the first level starts once a calibration within its 160-cycle limit is done (4.7 us)
-.param tseg = {4.8u}
+.param tseg = {6u}
 .param lseg = {500*tclk}
 .param xpos = {0.4*(vrefp-vrefn)/2}
 .param tedge = 1n

@@ -304,8 +304,8 @@ A reader who had no part in them read the loop model, its block decks and comman
    * - M3
      - The Rcal fault reruns the whole model testbench at every corner, about 12 core-minutes of transistor idle run each, which the SNDR row does not need.
      - medium
-     - None. Both figures must come from the one ``model`` testbench, so the fault costs the idle runs too. The idle run is shortened to 650 cycles after reset release, and the closing note records the wall time of a whole CI run.
-     - whole CI run
+     - At first none, because both figures came from the one ``model`` testbench. The idle comparison has since moved to its own ``agreement`` testbench (V4 below), so the fault reruns only the block runs and the tone run.
+     - Rcal fault in ``make check``
    * - M4
      - The flow's violation count left out slew, capacitance and fanout violators, which the timing script printed but never counted. With a 0.12 ns slew limit it listed nine or more slew violations and still gave ``violations = 0``.
      - minor
@@ -341,8 +341,8 @@ A reader who had no part in release 0.3 ran ``.ci/run`` on a clean clone of it, 
    * - V1
      - A clean-clone ``.ci/run`` of release 0.3 took 191 minutes on one 8-core machine, past CI's 120. The dc runs took 78 to 82 minutes each against their own 100-minute limit, and the model testbench 44 of its 60.
      - serious
-     - The four changes of V2 to V4 and the shorter whole-loop decks (the dc levels and MEAS start at 4.8 µs). The cost of every run is tabulated in ``doc/verification.md`` by ``tools/run_costs.py``.
-     - @V1_RUN@
+     - The changes of V2 to V4 and a shorter cal deck (MEAS at 4.8 µs). Starting the dc levels at 4.8 µs was tried and taken back, because it moved the DC error by up to 1 point of full scale. The cost of every run is tabulated in ``doc/verification.md`` by ``tools/run_costs.py``.
+     - ``.ci/run`` on a clean clone of commit 0ce95da on 8 cores: 77 minutes, every configuration SIGNOFF PASS; the per-run table is in ``doc/verification.md``
    * - V2
      - The extracted core simulates 203 transistors (every finger and 15 dummies) where its schematic has 53. The same 1.5 µs deck costs 267 CPU-s extracted and 156 CPU-s with the schematic.
      - serious
@@ -357,14 +357,14 @@ A reader who had no part in release 0.3 ran ``.ci/run`` on a clean clone of it, 
      - The model-moving fault reran the model testbench with its transistor idle run at every corner, about 45 CPU-minutes each.
      - medium
      - The idle comparison moved to its own ``agreement`` testbench. ``model`` keeps the block runs and the tone run, so the Rcal fault no longer runs a whole-loop transient.
-     - @V4_RUN@
+     - The Rcal fault on a patched copy reads 56.34 dB at tt and 53.54 dB at slow, in 379 CPU-s for both corners. ``make check`` runs it at every corner
    * - V5
      - The datasheet's offset before and after calibration was the nominal value, zero by construction (1e-8 mV), with no spread under mismatch.
      - medium
-     - @V5_FIX@
-     - @V5_RUN@
+     - The ``offset`` testbench holds the first integrator, DAC1 and the bias block at DC and reads their pin currents with DAC1 in each state. The mean of the two net currents over the input slope gives the input that the loop maps to a mean bit of 0.5. It runs 20 seeds at tt, slow and fast, at code 16 and at each corner's calibrated code, and an own row ``input_offset`` bounds it at ±9 mV, three times OTA1's σ budget of 1.5 mV with the noise gain of 2.
+     - offset with 20 seeds at each corner in ``make check``: σ of 2.76, 3.00 and 2.59 mV at tt, slow and fast, twice OTA1's own σ, with the resistors and DAC gates adding 8 to 40 µV; the codes differ by at most 1.8e-5 µV, since the trim switches only capacitors
    * - V6
      - Power by block, asked for in release 0.3, was missing from the datasheet.
      - minor
-     - @V6_FIX@
-     - @V6_RUN@
+     - ``paisa_mod_core`` has one supply pin per block group, which ``paisa_mod`` joins at VDD. The dc testbench feeds each from its own copy of the VDD ramp and prints the power of each. The flow reports the calibration logic's power at the typical Liberty and 64 MHz.
+     - dc at tt in ``make check``: bias 0.258, first integrator 1.019, second integrator 0.956, comparator 0.305, DAC drivers 0.006, sampler and glue 0.006 mW, total 2.552 mW; flow: 0.317 mW for the logic

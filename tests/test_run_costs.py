@@ -7,13 +7,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import run_costs  # noqa: E402
 
 
-def make_run(root, bench, run, start, end, log="", extra=None):
+def make_run(root, bench, run, start, end, log="", extra=None, name="run.log"):
     folder = os.path.join(root, "spec", bench, run)
     os.makedirs(folder)
-    command = os.path.join(folder, "run.log.cmd")
+    command = os.path.join(folder, f"{name}.cmd")
     with open(command, "w") as handle:
         handle.write("ngspice -b run.sp\n")
-    path = os.path.join(folder, "run.log")
+    path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write(log)
     for name, text in (extra or {}).items():
@@ -39,7 +39,7 @@ def test_costs_of_decks_and_samples(tmp_path):
 
 def test_command_bench_sums_its_ngspice_logs(tmp_path):
     root = str(tmp_path / "paisa")
-    make_run(root, "agreement", "slow", 0, 60, "toggle_error_pct = 1\n",
+    make_run(root, "agreement", "slow", 0, 60, "toggle_error_pct = 1\n", name="command.log", extra=
              {"idle.log": "Total analysis time (seconds) = 30\nTransient timepoints = 100\n",
               "comp.log": "Total analysis time (seconds) = 12\nTransient timepoints = 50\n"})
     (run,) = run_costs.collect(root)
@@ -69,7 +69,11 @@ def test_longest_run_either_order(tmp_path):
 def test_fault_phase_is_apart(tmp_path):
     root = str(tmp_path / "paisa")
     make_run(root, "model", "tt", 0, 60)
-    make_run(os.path.join(root, "faults", "rcal_stub"), "model", "tt", 100, 160)
+    fault = os.path.join(root, "faults", "rcal_stub")
+    make_run(os.path.join(fault, "run"), "model", "tt", 100, 160)
+    for name in ("run.log", "run.log.cmd"):
+        with open(os.path.join(fault, name), "w") as handle:
+            handle.write("fault\n")
     phases = {run["phase"] for run in run_costs.collect(root)}
     assert phases == {"spec", "faults/rcal_stub"}
 
@@ -77,6 +81,17 @@ def test_fault_phase_is_apart(tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(run_costs.CostError):
         run_costs.collect(str(tmp_path / "nothing"))
+
+
+def test_stray_log_fails(tmp_path):
+    root = str(tmp_path / "paisa")
+    make_run(root, "cal", "tt", 0, 1)
+    os.makedirs(os.path.join(root, "cells", "x"))
+    for name in ("run.log", "run.log.cmd"):
+        with open(os.path.join(root, "cells", "x", name), "w") as handle:
+            handle.write("x\n")
+    with pytest.raises(run_costs.CostError):
+        run_costs.collect(root)
 
 
 def test_garbled_sample_fails(tmp_path):

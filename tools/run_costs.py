@@ -55,15 +55,20 @@ def collect(config_folder):
     config = os.path.basename(config_folder.rstrip("/"))
     runs = []
     for top, _, files in os.walk(config_folder):
-        if "run.log" not in files or "run.log.cmd" not in files:
+        # a deck's run leaves run.log, a command testbench's leaves command.log
+        logs = [name for name in ("run.log", "command.log") if name in files and f"{name}.cmd" in files]
+        if not logs:
             continue
         relative = os.path.relpath(top, config_folder).split(os.sep)
+        # a fault keeps its own log beside the runs it makes under faults/NAME/run/spec
         if len(relative) < 3 or relative[-3] != "spec":
+            if relative[0] == "faults" and len(relative) == 2:
+                continue
             raise CostError(f"{top}: not a spec/BENCH/RUN folder")
-        phase = "spec" if len(relative) == 3 else "/".join(relative[:-3])
+        phase = "spec" if len(relative) == 3 else "/".join(part for part in relative[:-3] if part != "run")
         corner, sample = split_run(relative[-1])
-        start = os.path.getmtime(os.path.join(top, "run.log.cmd"))
-        end = os.path.getmtime(os.path.join(top, "run.log"))
+        start = os.path.getmtime(os.path.join(top, f"{logs[0]}.cmd"))
+        end = os.path.getmtime(os.path.join(top, logs[0]))
         analysis, points = ngspice_costs(top)
         runs.append({"config": config, "phase": phase, "bench": relative[-2], "corner": corner,
                      "sample": sample, "start": start, "end": end, "wall": max(end - start, 0.0),

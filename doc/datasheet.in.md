@@ -61,6 +61,8 @@ The whole circuit (`signoff/paisa.toml`):
 <!-- generated: characteristics paisa -->
 <!-- end of generated characteristics paisa -->
 
+In the run above the dc testbench started its two levels at 4.8 µs. The committed testbench starts them at 6 µs again, where release 0.3 read a DC error of 0.395, 0.093 and 1.122% FS at tt, slow and fast, because the mean over 400 cycles moves by about a percent of full scale with the loop's phase when a level starts.
+
 The drawn core of the first integrator, extracted (`signoff/paisa_int1.toml`):
 
 <!-- generated: characteristics paisa_int1 -->

@@ -45,7 +45,7 @@ RST_N must stay low until VDD is inside its range and for at least 2 µs after V
 ## Electrical characteristics
 
 <!-- generated: run -->
-The values below come from make check on a clean clone of commit 06a80dd, 2026-12-22, 18:58 to 20:10 UTC.
+The values below come from make check on a clean clone of commit 0ce95da, 2026-12-23, 05:34 to 06:51 UTC.
 <!-- end of generated run -->
 
 Every row below is judged by `signoff` against the specification's limit. The corners are tt (1.8 V, 27 °C), slow (ss, res and cap high, 1.7 V, −40 °C) and fast (ff, res and cap low, 1.9 V, 85 °C). Where a corner ran fixed-seed mismatch samples, the cell gives the range and, in parentheses, the number of runs. A blank cell means that the row is not judged at that corner, and a stretch row gates nothing.
@@ -63,36 +63,37 @@ The whole circuit (`signoff/paisa.toml`):
 <!-- generated: characteristics paisa -->
 | Row | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| dc_error_typical | ≤ 2 | % FS | 0.395 |  |  | schematic |
-| dc_error | ≤ 2 | % FS | 0.395 | 0.09313 | 1.122 | schematic |
-| dc_error_stretch | ≤ 1 (stretch) | % FS | 0.395 | 0.09313 | 1.122 | schematic |
-| cal_cycles | ≤ 160 | fs cycles | 103 to 114 (5) | 113 to 126 (5) | 102 to 111 (5) | schematic |
-| cal_residual | ≤ 5 | % | 0.9932 to 2.951 (5) | 0.8968 to 3.403 (5) | 0.02852 to 2.698 (5) | schematic |
+| dc_error_typical | ≤ 2 | % FS | 0.895 |  |  | schematic |
+| dc_error | ≤ 2 | % FS | 0.895 | 1.093 | 1.378 | schematic |
+| dc_error_stretch | ≤ 1 (stretch) | % FS | 0.895 | 1.093 | 1.378 | schematic |
+| cal_cycles | ≤ 160 | fs cycles | 102 to 115 (5) | 108 to 126 (5) | 103 to 111 (5) | schematic |
+| cal_residual | ≤ 5 | % | 0.865 to 2.789 (5) | 0.734 to 2.736 (5) | 0.2283 to 3.267 (5) | schematic |
 | hysteresis | 240 to 360 | mV | 295.7 to 300.6 (20) | 295 to 300.4 (20) | 296.6 to 300.9 (20) | schematic |
-| ota1_phase_margin | ≥ 55 | deg | 66.15 | 74.25 | 61.22 | schematic |
-| ota1_unity_gain | ≥ 60 | MHz | 75.56 | 63.57 | 85.76 | schematic |
-| ota2_phase_margin | ≥ 45 | deg | 63.91 | 70.59 | 60.06 | schematic |
-| cmfb1_phase_margin | ≥ 45 | deg | 59.94 | 66.81 | 56.1 | schematic |
-| cmfb2_phase_margin | ≥ 45 | deg | 58.15 | 64.95 | 55.17 | schematic |
+| ota1_phase_margin | ≥ 55 | deg | 66.17 | 74.47 | 61.2 | schematic |
+| ota1_unity_gain | ≥ 60 | MHz | 75.55 | 64.51 | 85.22 | schematic |
+| ota2_phase_margin | ≥ 45 | deg | 63.93 | 70.87 | 59.99 | schematic |
+| cmfb1_phase_margin | ≥ 45 | deg | 59.94 | 66.87 | 56.06 | schematic |
+| cmfb2_phase_margin | ≥ 45 | deg | 58.15 | 65.04 | 55.12 | schematic |
 | bias_startup_current | ≥ 5 | uA | 13.27 | 9.406 | 18.4 | schematic |
 | bias_startup_time | ≤ 2000 | ns | 167.5 | 309.1 | 132.9 | schematic |
-| power | ≤ 7 | mW | 2.551 |  |  | schematic |
-| model_sndr | ≥ 58 | dB | 62.9 | 62.14 | 62.82 | model |
-| model_sndr_stretch | ≥ 64 (stretch) | dB | 62.9 | 62.14 | 62.82 | model |
-| toggle_agreement | ≤ 5 | % | 0 | 6.67 | 0 | model |
+| power | ≤ 7 | mW | 2.552 |  |  | schematic |
+| model_sndr | ≥ 58 | dB | 59.5 | 59.47 | 60.06 | model |
+| model_sndr_stretch | ≥ 64 (stretch) | dB | 59.5 | 59.47 | 60.06 | model |
+| toggle_agreement | ≤ 5 | % | 0 | 0 | 0 | schematic |
 | logic_bench | ≤ 0 | count | 0 |  |  | model |
 | flow_violations | ≤ 0 | count | 0 |  |  | extracted |
 | flow_setup_slack | ≥ 0 | ns | 4.327 |  |  | extracted |
 | flow_hold_slack | ≥ 0 | ns | 0.1031 |  |  | extracted |
-| comparator_clean_edges | ≤ 0 | count | 0 | 0 | 0 | schematic |
-| meas_v1_hold | ≤ 3 | mV | 0.1855 | 0.1773 | 0.1821 | schematic |
-| ota2_output_cm | ≤ 20 | mV | 10.34 | 14.79 | 17.6 | schematic |
-| hysteresis_common_mode | ≤ 0.5 | % | 0.05022 | 0.05263 | 0.06427 | schematic |
-| comparator_input_step | ≤ 1 | uA | 0.02714 | 0.04783 | 0.0424 | schematic |
+| comparator_clean_edges | ≤ 0 | count | 0 (5) | 0 (5) | 0 (5) | schematic |
+| meas_v1_hold | ≤ 3 | mV | 0.183 to 0.1957 (5) | 0.1767 to 0.1893 (5) | 0.1807 to 0.1876 (5) | schematic |
+| ota2_output_cm | ≤ 20 | mV | 10.34 | 15.91 | 18.05 | schematic |
+| hysteresis_common_mode | ≤ 0.5 | % | 0.0271 to 0.1762 (20) | 0.00502 to 0.1661 (20) | 0.005395 to 0.3057 (20) | schematic |
+| comparator_input_step | ≤ 1 | uA | 0.01669 to 0.03587 (20) | 0.01438 to 0.09929 (20) | 0.03947 to 0.04897 (20) | schematic |
 | hysteresis_current_startup | ≤ 2000 | ns | 674.6 | 1081 | 485 | schematic |
 | vi_phase_margin | ≥ 45 | deg | 60.85 | 57.95 | 62.81 | schematic |
 | dac_on_resistance | ≤ 1000 | Ohm | 397.3 | 724 | 293 | schematic |
-| input_path_linearity | ≥ 70 | dB | 138.3 | 106 | 154.5 | schematic |
+| input_path_linearity | ≥ 70 | dB | 138.3 | 105.9 | 154.5 | schematic |
+| input_offset | -9 to 9 | mV | -7.803 to 4.364 (20) | -8.366 to 4.936 (20) | -7.346 to 3.853 (20) | schematic |
 
 | Row | Definition |
 |---|---|
@@ -126,15 +127,18 @@ The whole circuit (`signoff/paisa.toml`):
 | vi_phase_margin | loop gain of the V/I that forces the reference difference across RH in the bias block |
 | dac_on_resistance | worst on-resistance of a DAC gate at VREFP or VREFN, 1% of the 100 kOhm DAC resistor |
 | input_path_linearity | third harmonic of the input current below the tone, -6 dBFS at 100 kHz into the first integrator's input path |
+| input_offset | input-referred offset at the calibrated code, the bitstream mean at zero input times Vs, from the first integrator's pin currents at DC with DAC1 in each state |
 <!-- end of generated characteristics paisa -->
+
+In the run above the dc testbench started its two levels at 4.8 µs. The committed testbench starts them at 6 µs again, where release 0.3 read a DC error of 0.395, 0.093 and 1.122% FS at tt, slow and fast, because the mean over 400 cycles moves by about a percent of full scale with the loop's phase when a level starts.
 
 The drawn core of the first integrator, extracted (`signoff/paisa_int1.toml`):
 
 <!-- generated: characteristics paisa_int1 -->
 | Row | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| ota1_phase_margin | ≥ 55 | deg | 66.15 | 74.25 | 61.22 | extracted |
-| ota1_unity_gain | ≥ 60 | MHz | 75.56 | 63.57 | 85.76 | extracted |
+| ota1_phase_margin | ≥ 55 | deg | 66.17 | 74.47 | 61.2 | extracted |
+| ota1_unity_gain | ≥ 60 | MHz | 75.55 | 64.51 | 85.22 | extracted |
 
 | Row | Definition |
 |---|---|
@@ -151,11 +155,11 @@ The offset testbench (`bench/offset.sp`) measures this at DC. OTA1 holds its sum
 <!-- generated: offset -->
 | Corner | Runs | Before calibration, mean (mV) | Before, σ (mV) | Code after | After calibration, mean (mV) | After, σ (mV) | OTA1 offset, σ (mV) | Rest, σ (µV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 20 | -0.188 | 2.438 | 11 | -0.188 | 2.438 | 1.220 | 12.0 |
-| slow | 20 | -0.280 | 2.638 | 4 | -0.280 | 2.638 | 1.319 | 35.3 |
-| fast | 20 | -0.084 | 2.233 | 21 | -0.084 | 2.233 | 1.116 | 6.9 |
+| tt | 20 | -1.275 | 2.761 | 11 | -1.275 | 2.761 | 1.378 | 12.4 |
+| slow | 20 | -1.460 | 3.000 | 4 | -1.460 | 3.000 | 1.490 | 40.3 |
+| fast | 20 | -1.096 | 2.588 | 21 | -1.096 | 2.588 | 1.292 | 7.7 |
 
-In every run the offsets at codes 16, 11, 4 and 21 differ by at most 1.6e-05 µV (schematic, `signoff sim signoff/paisa.toml offset --corner tt,slow,fast --samples 20` on commit 7a930e6 (2026-12-23)).
+In every run the offsets at codes 16, 11, 4 and 21 differ by at most 1.8e-05 µV (schematic, make check on a clean clone of commit 0ce95da, 2026-12-23, 05:34 to 06:51 UTC).
 <!-- end of generated offset -->
 
 The two columns agree because the trim switches only capacitors, which carry no current at DC, and the calibration disconnects the input while it runs, so it cannot see or correct the offset. The spread is about twice OTA1's, and the last column, the offset plus twice OTA1's own, is the share of R1, R1d and the DAC gates, a few tens of µV at most. OTA1's spread is within the budget of σ(Vos) ≤ 1.5 mV for OTA1 (3 mV at the input). The row `input_offset` bounds every sample to ±9 mV, three times that budget's σ at the input.
@@ -163,20 +167,20 @@ The two columns agree because the trim switches only capacitors, which carry no 
 ## Power
 
 <!-- generated: power -->
-At tt the running modulator draws 2.55 mW from VDD (schematic, `signoff sim signoff/paisa.toml dc --corner tt --samples 0` on commit 7a930e6 (2026-12-23)).
+At tt the running modulator draws 2.55 mW from VDD (schematic, make check on a clean clone of commit 0ce95da, 2026-12-23, 05:34 to 06:51 UTC).
 
 | Block | Power (mW) | Share of the total |
 |---|---|---|
 | bias | 0.258 | 10.1% |
 | first integrator | 1.019 | 39.9% |
 | second integrator and calibration path | 0.956 | 37.5% |
-| comparator | 0.304 | 11.9% |
+| comparator | 0.305 | 12.0% |
 | DAC drivers (three DACs and the bit driver) | 0.006 | 0.2% |
 | sampler and glue (clock buffer, flip-flop, logic buffers and gates, output buffer) | 0.006 | 0.2% |
 | the testbench's flip-flop on BS | 0.001 | 0.1% |
-| total, the power row | 2.551 | 100% |
+| total, the power row | 2.552 | 100% |
 
-The calibration logic, which is co-simulated and draws nothing in ngspice, adds an estimated 0.317 mW at 64 MHz from OpenROAD's report_power on the routed design (extracted, `signoff sim signoff/paisa.toml flow` on commit 7a930e6 (2026-12-23)).
+The calibration logic, which is co-simulated and draws nothing in ngspice, adds an estimated 0.317 mW at 64 MHz from OpenROAD's report_power on the routed design (extracted, make check on a clean clone of commit 0ce95da, 2026-12-23, 05:34 to 06:51 UTC).
 <!-- end of generated power -->
 
 This is the mean VDD power of the dc testbench from the start of its 400-cycle window at +0.4 FS to the end of the one at −0.4 FS. It excludes the bench's reference and clock sources. In that testbench each block group of `paisa_mod_core` takes its own supply pin, which `paisa_mod` joins at VDD. The bias block hands the reference currents of both OTAs and the comparator, and the two hysteresis currents, out of its own supply, so its row includes them and the comparator's row holds only its own branches. The testbench's flip-flop on BS draws from VDD as well and is counted in the total, as it always has been.
@@ -190,19 +194,19 @@ The loop model (`model/paisa_loop.sv`) runs in Icarus together with the calibrat
 <!-- generated: model plots -->
 ![Spectrum of the model at -6 dBFS](model_spectrum.png)
 
-*Spectrum at -6 dBFS (model, tt parameters from `model/corners/tt.txt`, loop model at tt, parameters from make model-corners on commit 1073201, 2026-12-22).*
+*Spectrum at -6 dBFS (model, tt parameters from `model/corners/tt.txt`, loop model at tt, parameters from make model-corners on commit a842a07, 2026-12-23).*
 
 ![SNDR of the model against input level](model_sndr_level.png)
 
-*SNDR in 250 kHz against input level (model, tt parameters from `model/corners/tt.txt`, loop model at tt, parameters from make model-corners on commit 1073201, 2026-12-22).*
+*SNDR in 250 kHz against input level (model, tt parameters from `model/corners/tt.txt`, loop model at tt, parameters from make model-corners on commit a842a07, 2026-12-23).*
 
 | Input level (dBFS) | -60 | -48 | -36 | -24 | -12 | -6 | -3 | 0 |
 |---|---|---|---|---|---|---|---|---|
-| SNDR (dB) | 7.1 | 18.4 | 33.2 | 43.6 | 57.0 | 62.9 | 53.2 | 29.8 |
+| SNDR (dB) | 12.0 | 21.0 | 35.0 | 48.0 | 56.9 | 61.8 | 54.0 | 32.5 |
 
 ![v2 of the model during the calibration](model_calibration.png)
 
-*v2 and the trim code from reset release, code 11 after 115 cycles (model, tt parameters from `model/corners/tt.txt`, loop model at tt, parameters from make model-corners on commit 1073201, 2026-12-22).*
+*v2 and the trim code from reset release, code 11 after 115 cycles (model, tt parameters from `model/corners/tt.txt`, loop model at tt, parameters from make model-corners on commit a842a07, 2026-12-23).*
 <!-- end of generated model plots -->
 
 In the calibration plot the dashed lines are the comparator's trip points from the parameter file and the green line marks CAL_DONE. Each step shows the seek to the upper trip (skipped after a kept bit), the seek down to the lower trip, and the 8-cycle ramp that decides the bit.

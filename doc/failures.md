@@ -137,3 +137,5 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 **Idle toggle rate of the model, attempt 3.** The model's idle run left the transistors' bits after 16 cycles at slow and after 28 at tt, where the two rates agreed only because both loops happened to settle into orbits with the same count. Started from other states the model at slow toggles 58 to 66 times in 400 cycles, so the row holds only if the model follows the transistors' own orbit. Three terms were missing, all of them at every corner. The current of a 100 kΩ poly resistor reaches its summing node behind the far end, by the poly's own capacitance: the edge deck, which now senses the current into DAC1's held ends, reads 1.02, 1.34 and 0.73 ns at tt, slow and fast, and the transistors' v1 turned about 1.7 ns later after each DAC step than the model's at slow. The DAC's far end steps later after BS rises than after it falls, by 0.093, 0.137 and 0.066 ns, which the model's one delay averaged away. Left out at slow, it moved v1 by 1.3 mV each period against the transistors, v2 drifted 3.5 mV a period, and the 34th cycle ended a run of seven ones one cycle early. Last, the model set each OTA's ideal output equal to its output at the window's start, which put v1 10 mV off within a cycle. The model now reads `res_delay_ns` and `dac_skew_ns` from the edge deck, delays the DAC steps and v1 into R2 by the resistor's delay, and starts from the transistors' slopes as well. With these the agreement testbench reads 0.1529 against 0.1529 at tt, 0.1504 against 0.1504 at slow and 0.1579 against 0.1579 at fast (schematic cells, drawn core extracted, model at the same corner). The bits differ in 19 of the 400 cycles at slow, 47 at fast and 81 at tt, whose second cycle is a near tie of the comparator against the clock edge. These runs are `signoff sim signoff/paisa.toml agreement --corner tt` (and slow, fast) and `signoff sim signoff/paisa.toml model --corner tt,slow,fast`. The extra loop delay takes the model's SNDR from 62.90, 62.14 and 62.82 dB to 59.50, 59.75 and 61.40 dB at tt, slow and fast. The row leaves the pending list.
 
 **The spectrum run's post-processing looked in the wrong folder.** `python/paisa_spectrum.py` opened its waveform file in the folder it started in, which is the project's, so the first `make spectrum` finished its 146-minute transient and then stopped with no figure. It now changes to the run folder first, as the other post scripts read theirs, and it was run again on the same waveforms.
+
+**A shorter dc testbench moved the DC error.** Starting the dc levels at 4.8 µs instead of 6 µs, to save about 77 cycles a run, moved the DC error from 0.395, 0.093 and 1.122% FS to 0.895, 1.093 and 1.378% FS at tt, slow and fast in a clean-clone run, while the cal testbench shortened in the same way kept its figures. The mean over a 400-cycle window carries the integrators' states at its two ends, so it moves by about a percent of full scale with the loop's phase when the level starts. The levels start at 6 µs again.

@@ -11,7 +11,7 @@ Every landing runs `.ci/run`, which installs what the checks need and runs `make
 | paisa | agreement | tt, slow, fast | 1 each | block runs, a transistor idle run of the whole modulator and the model's idle run |
 | paisa | model | tt, slow, fast | 1 each | block runs and the model's tone run over 32768 samples |
 | paisa | hyst | tt, slow, fast | 20 seeds each | comparator and bias |
-| paisa | offset | tt, slow, fast | 20 seeds each | first integrator, DAC1 and bias at DC |
+| paisa | offset | tt, slow, fast | 20 seeds each | first integrator, DAC1 and bias at DC, 16 operating points a seed |
 | paisa | stability, startup, dac, inpath | tt, slow, fast | 1 each | block testbenches |
 | paisa | logic, flow | none | 1 | calibration logic around the model in Icarus, and through OpenROAD |
 | paisa | faults | as their rows | | ota_miller_cap (stability), decision_early (logic), rcal_stub (model) |
@@ -26,12 +26,253 @@ Release 0.3's clean-clone run took 72 minutes on one 8-core machine and 191 minu
 
 - **Merged extraction of the core.** Magic writes every finger and every dummy of the drawn core as a device of its own (203 MOS where the schematic has 53). `python/paisa_merge.py` merges parallel fingers into one device of their summed width with nf, and leaves shorted dummies out. Every parasitic capacitance is kept. signoff simulates this netlist after matching it against the schematic. A single device of the summed width keeps the mismatch of the whole gate area, because the kit's mismatch terms scale with 1/sqrt(W·L) of the instance. The cal testbench at tt took 1241 CPU-s with Magic's fingers and 777 CPU-s merged (−37%), and its figures agree to five digits.
 - **Own rows on the existing samples.** `comparator_clean_edges` and `meas_v1_hold` now take the cal testbench's five seeds at each corner, and `hysteresis_common_mode` and `comparator_input_step` the hyst testbench's twenty. Every sample must meet them, which is stricter than the nominal run, and three nominal cal runs and three nominal hyst runs are gone.
-- **Shorter whole-loop decks.** The dc testbench starts its first level 4.8 µs after power-up instead of 6 µs, and the cal testbench raises MEAS at 4.8 µs instead of 5.2 µs and ends at 6.4 µs instead of 6.8 µs. A calibration within its 160-cycle limit ends by 4.7 µs, and the dc measurement fails if CAL_DONE has not risen when its first level starts.
-- **The agreement testbench.** The transistor idle run moved from the `model` testbench to `agreement`, so the Rcal fault, which reruns `model_sndr` at every corner, no longer repeats a whole-loop transient.
+- **A shorter cal deck.** The cal testbench raises MEAS at 4.8 µs instead of 5.2 µs and ends at 6.4 µs instead of 6.8 µs. A calibration within its 160-cycle limit ends by 4.7 µs. At tt without mismatch it read the same code, cycles and Δ, and a residual of 2.1909% against 2.19088%, in 742 CPU-s against 777.
+- **Tried and taken back: a shorter dc deck.** Starting the dc levels at 4.8 µs instead of 6 µs saves about 77 cycles of each dc run, but in the clean-clone run of commit 0ce95da it moved the DC error from 0.395, 0.093 and 1.122% FS to 0.895, 1.093 and 1.378% FS at tt, slow and fast. The mean over 400 cycles carries the integrators' states at both ends of its window, so it moves with the loop's phase when the level starts, by about a percent of full scale. The row was still met, but it no longer measured the same thing, so the dc levels start at 6 µs again.
+- **The agreement testbench.** The transistor idle run moved from the `model` testbench to `agreement`, so the Rcal fault, which reruns `model_sndr` at every corner, no longer repeats a whole-loop transient. The idle deck also stops 502 cycles after CAL_DONE instead of 650 cycles after reset release, which ends it at about 11.8 µs instead of 12.4 µs with the same bits.
 
 ## Run costs
 
 The tables below come from the run folders of one `make check`. Each long deck prints ngspice's total analysis time and its timepoint count with `rusage`. That timer follows the wall clock in this ngspice build, so on a fully loaded machine it reads above the CPU time; on an idle core the cal testbench at tt read 753 s against 742 CPU-s of user and system time.
 
+The run behind these tables is `.ci/run` on a clean clone of commit 0ce95da on 8 cores, 2026-12-23, 05:34 to 06:51 UTC (77 minutes, exit 0), with every configuration ending SIGNOFF PASS. The Python tests and the logic testbench took about 2 minutes, the spec check of `paisa` 70 minutes and its faults 5 minutes, while `paisa_crossings` (26 minutes) and `paisa_int1` (3 minutes) ran beside it. The runs add up to about 530 minutes of wall time. The end of the spec check was set by the three agreement runs, which signoff started last (about 20 minutes each), and the dc runs took 39 to 43 minutes. The cal testbench's 15 runs are the largest share, 192 minutes. In that run the dc levels still started at 4.8 µs. The command testbenches (agreement, model) print ngspice's time only for their transistor idle run, and the flow, logic and short decks print none.
+
+Release 0.3's CI (commit 722e717) was not run again on this machine. Its cal testbench at tt took 1241 CPU-s here (the same deck on commit 49ce62d), against about 1430 s for an average cal run in the 191-minute run of 722e717, which puts this machine at about 1.15 times that one's speed and release 0.3's CI at roughly 165 minutes here. That estimate is a scaling, not a measurement.
+
 <!-- run costs: generated by tools/run_costs.py -->
+### Phases
+
+| Configuration | Phase | Runs | Span (min) | Longest run | Longest run (min) | Wall, sum (min) |
+|---|---|---|---|---|---|---|
+| paisa | spec | 158 | 70.0 | dc slow | 43.0 | 474.3 |
+| paisa | faults/decision_early | 1 | 1.2 | logic tt | 1.2 | 1.2 |
+| paisa | faults/ota_miller_cap | 3 | 0.6 | stability slow | 0.3 | 1.0 |
+| paisa | faults/rcal_stub | 3 | 4.6 | model slow | 2.4 | 7.1 |
+| paisa_crossings | spec | 3 | 26.0 | cal rc_low_cold | 15.7 | 41.7 |
+| paisa_int1 | spec | 3 | 2.0 | stability slow | 1.4 | 3.3 |
+
+### Testbenches
+
+| Configuration | Phase | Testbench | Corner | Runs | Wall, longest (min) | Wall, sum (min) | ngspice time, sum (min) | Timepoints, sum | ngspice time per timepoint (ms) |
+|---|---|---|---|---|---|---|---|---|---|
+| paisa | spec | agreement | fast | 1 | 18.0 | 18.0 | 16.5 | 89379 | 11.1 |
+| paisa | spec | agreement | slow | 1 | 21.0 | 21.0 | 19.5 | 101803 | 11.5 |
+| paisa | spec | agreement | tt | 1 | 19.1 | 19.1 | 17.7 | 97227 | 10.9 |
+| paisa | spec | cal | fast | 5 | 11.3 | 54.5 | 54.3 | 246567 | 13.2 |
+| paisa | spec | cal | slow | 5 | 14.1 | 68.3 | 68.0 | 269141 | 15.2 |
+| paisa | spec | cal | tt | 5 | 15.0 | 69.5 | 69.1 | 259384 | 16.0 |
+| paisa | spec | dac | fast | 1 | 0.2 | 0.2 |  |  |  |
+| paisa | spec | dac | slow | 1 | 0.1 | 0.1 |  |  |  |
+| paisa | spec | dac | tt | 1 | 0.2 | 0.2 |  |  |  |
+| paisa | spec | dc | fast | 1 | 39.3 | 39.3 | 39.3 | 156348 | 15.1 |
+| paisa | spec | dc | slow | 1 | 43.0 | 43.0 | 43.0 | 171861 | 15.0 |
+| paisa | spec | dc | tt | 1 | 42.9 | 42.9 | 42.8 | 167227 | 15.4 |
+| paisa | spec | flow | tt | 1 | 2.9 | 2.9 |  |  |  |
+| paisa | spec | hyst | fast | 20 | 1.6 | 25.3 | 9.3 | 741418 | 0.7 |
+| paisa | spec | hyst | slow | 20 | 1.5 | 22.8 | 8.6 | 741302 | 0.7 |
+| paisa | spec | hyst | tt | 20 | 1.4 | 23.5 | 8.5 | 741302 | 0.7 |
+| paisa | spec | inpath | fast | 1 | 0.1 | 0.1 |  |  |  |
+| paisa | spec | inpath | slow | 1 | 0.1 | 0.1 |  |  |  |
+| paisa | spec | inpath | tt | 1 | 0.1 | 0.1 |  |  |  |
+| paisa | spec | logic | tt | 1 | 1.3 | 1.3 |  |  |  |
+| paisa | spec | model | fast | 1 | 2.9 | 2.9 |  |  |  |
+| paisa | spec | model | slow | 1 | 3.1 | 3.1 |  |  |  |
+| paisa | spec | model | tt | 1 | 3.1 | 3.1 |  |  |  |
+| paisa | spec | offset | fast | 20 | 0.2 | 3.1 |  |  |  |
+| paisa | spec | offset | slow | 20 | 0.2 | 3.6 |  |  |  |
+| paisa | spec | offset | tt | 20 | 0.2 | 3.8 |  |  |  |
+| paisa | spec | stability | fast | 1 | 0.5 | 0.5 |  |  |  |
+| paisa | spec | stability | slow | 1 | 0.4 | 0.4 |  |  |  |
+| paisa | spec | stability | tt | 1 | 0.3 | 0.3 |  |  |  |
+| paisa | spec | startup | fast | 1 | 0.4 | 0.4 | 0.3 | 26023 | 0.8 |
+| paisa | spec | startup | slow | 1 | 0.5 | 0.5 | 0.5 | 26031 | 1.1 |
+| paisa | spec | startup | tt | 1 | 0.4 | 0.4 | 0.4 | 26029 | 0.9 |
+| paisa | faults/decision_early | logic | tt | 1 | 1.2 | 1.2 |  |  |  |
+| paisa | faults/ota_miller_cap | stability | fast | 1 | 0.3 | 0.3 |  |  |  |
+| paisa | faults/ota_miller_cap | stability | slow | 1 | 0.3 | 0.3 |  |  |  |
+| paisa | faults/ota_miller_cap | stability | tt | 1 | 0.3 | 0.3 |  |  |  |
+| paisa | faults/rcal_stub | model | fast | 1 | 2.3 | 2.3 |  |  |  |
+| paisa | faults/rcal_stub | model | slow | 1 | 2.4 | 2.4 |  |  |  |
+| paisa | faults/rcal_stub | model | tt | 1 | 2.3 | 2.3 |  |  |  |
+| paisa_crossings | spec | cal | fast_hot_low_supply | 1 | 12.4 | 12.4 | 12.3 | 48972 | 15.1 |
+| paisa_crossings | spec | cal | rc_high_hot | 1 | 13.6 | 13.6 | 13.5 | 48039 | 16.9 |
+| paisa_crossings | spec | cal | rc_low_cold | 1 | 15.7 | 15.7 | 15.7 | 53720 | 17.5 |
+| paisa_int1 | spec | stability | fast | 1 | 0.7 | 0.7 |  |  |  |
+| paisa_int1 | spec | stability | slow | 1 | 1.4 | 1.4 |  |  |  |
+| paisa_int1 | spec | stability | tt | 1 | 1.2 | 1.2 |  |  |  |
+
+### Every run
+
+| Configuration | Phase | Testbench | Corner | Sample | Wall (min) | ngspice time (min) | Timepoints |
+|---|---|---|---|---|---|---|---|
+| paisa | spec | agreement | fast |  | 18.0 | 16.5 | 89379 |
+| paisa | spec | agreement | slow |  | 21.0 | 19.5 | 101803 |
+| paisa | spec | agreement | tt |  | 19.1 | 17.7 | 97227 |
+| paisa | spec | cal | fast | 1 | 11.2 | 11.1 | 48314 |
+| paisa | spec | cal | fast | 2 | 11.3 | 11.2 | 49912 |
+| paisa | spec | cal | fast | 3 | 10.7 | 10.7 | 48174 |
+| paisa | spec | cal | fast | 4 | 10.8 | 10.7 | 49407 |
+| paisa | spec | cal | fast | 5 | 10.5 | 10.5 | 50760 |
+| paisa | spec | cal | slow | 1 | 13.6 | 13.6 | 53037 |
+| paisa | spec | cal | slow | 2 | 14.1 | 14.0 | 55112 |
+| paisa | spec | cal | slow | 3 | 13.3 | 13.2 | 52687 |
+| paisa | spec | cal | slow | 4 | 13.5 | 13.4 | 52983 |
+| paisa | spec | cal | slow | 5 | 13.9 | 13.8 | 55322 |
+| paisa | spec | cal | tt | 1 | 13.6 | 13.5 | 51901 |
+| paisa | spec | cal | tt | 2 | 13.4 | 13.4 | 51395 |
+| paisa | spec | cal | tt | 3 | 13.8 | 13.7 | 51637 |
+| paisa | spec | cal | tt | 4 | 15.0 | 14.9 | 52087 |
+| paisa | spec | cal | tt | 5 | 13.7 | 13.6 | 52364 |
+| paisa | spec | dac | fast |  | 0.2 |  |  |
+| paisa | spec | dac | slow |  | 0.1 |  |  |
+| paisa | spec | dac | tt |  | 0.2 |  |  |
+| paisa | spec | dc | fast |  | 39.3 | 39.3 | 156348 |
+| paisa | spec | dc | slow |  | 43.0 | 43.0 | 171861 |
+| paisa | spec | dc | tt |  | 42.9 | 42.8 | 167227 |
+| paisa | spec | flow | tt |  | 2.9 |  |  |
+| paisa | spec | hyst | fast | 1 | 1.3 | 0.5 | 37070 |
+| paisa | spec | hyst | fast | 2 | 1.1 | 0.4 | 37071 |
+| paisa | spec | hyst | fast | 3 | 1.5 | 0.5 | 37067 |
+| paisa | spec | hyst | fast | 4 | 1.3 | 0.5 | 37068 |
+| paisa | spec | hyst | fast | 5 | 1.0 | 0.4 | 37079 |
+| paisa | spec | hyst | fast | 6 | 1.3 | 0.4 | 37070 |
+| paisa | spec | hyst | fast | 7 | 1.3 | 0.4 | 37068 |
+| paisa | spec | hyst | fast | 8 | 1.2 | 0.6 | 37070 |
+| paisa | spec | hyst | fast | 9 | 1.5 | 0.5 | 37069 |
+| paisa | spec | hyst | fast | 10 | 1.4 | 0.5 | 37072 |
+| paisa | spec | hyst | fast | 11 | 1.2 | 0.5 | 37074 |
+| paisa | spec | hyst | fast | 12 | 1.3 | 0.5 | 37073 |
+| paisa | spec | hyst | fast | 13 | 1.4 | 0.6 | 37069 |
+| paisa | spec | hyst | fast | 14 | 1.2 | 0.5 | 37071 |
+| paisa | spec | hyst | fast | 15 | 1.6 | 0.6 | 37072 |
+| paisa | spec | hyst | fast | 16 | 1.2 | 0.4 | 37072 |
+| paisa | spec | hyst | fast | 17 | 1.1 | 0.4 | 37069 |
+| paisa | spec | hyst | fast | 18 | 1.1 | 0.4 | 37071 |
+| paisa | spec | hyst | fast | 19 | 1.2 | 0.4 | 37072 |
+| paisa | spec | hyst | fast | 20 | 1.1 | 0.3 | 37071 |
+| paisa | spec | hyst | slow | 1 | 1.0 | 0.4 | 37065 |
+| paisa | spec | hyst | slow | 2 | 1.0 | 0.3 | 37065 |
+| paisa | spec | hyst | slow | 3 | 1.0 | 0.4 | 37066 |
+| paisa | spec | hyst | slow | 4 | 1.0 | 0.4 | 37065 |
+| paisa | spec | hyst | slow | 5 | 0.9 | 0.3 | 37065 |
+| paisa | spec | hyst | slow | 6 | 1.0 | 0.3 | 37065 |
+| paisa | spec | hyst | slow | 7 | 1.3 | 0.5 | 37065 |
+| paisa | spec | hyst | slow | 8 | 1.2 | 0.6 | 37065 |
+| paisa | spec | hyst | slow | 9 | 1.1 | 0.5 | 37065 |
+| paisa | spec | hyst | slow | 10 | 1.4 | 0.5 | 37065 |
+| paisa | spec | hyst | slow | 11 | 1.1 | 0.4 | 37065 |
+| paisa | spec | hyst | slow | 12 | 1.0 | 0.3 | 37065 |
+| paisa | spec | hyst | slow | 13 | 1.4 | 0.5 | 37065 |
+| paisa | spec | hyst | slow | 14 | 1.3 | 0.5 | 37065 |
+| paisa | spec | hyst | slow | 15 | 1.3 | 0.5 | 37065 |
+| paisa | spec | hyst | slow | 16 | 1.5 | 0.5 | 37065 |
+| paisa | spec | hyst | slow | 17 | 1.2 | 0.5 | 37065 |
+| paisa | spec | hyst | slow | 18 | 1.0 | 0.4 | 37065 |
+| paisa | spec | hyst | slow | 19 | 1.0 | 0.3 | 37065 |
+| paisa | spec | hyst | slow | 20 | 1.1 | 0.4 | 37066 |
+| paisa | spec | hyst | tt | 1 | 1.4 | 0.6 | 37065 |
+| paisa | spec | hyst | tt | 2 | 1.2 | 0.5 | 37065 |
+| paisa | spec | hyst | tt | 3 | 1.4 | 0.5 | 37065 |
+| paisa | spec | hyst | tt | 4 | 1.3 | 0.4 | 37065 |
+| paisa | spec | hyst | tt | 5 | 1.2 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 6 | 1.1 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 7 | 1.2 | 0.4 | 37065 |
+| paisa | spec | hyst | tt | 8 | 1.2 | 0.4 | 37065 |
+| paisa | spec | hyst | tt | 9 | 1.2 | 0.5 | 37065 |
+| paisa | spec | hyst | tt | 10 | 1.1 | 0.4 | 37065 |
+| paisa | spec | hyst | tt | 11 | 1.1 | 0.5 | 37065 |
+| paisa | spec | hyst | tt | 12 | 1.0 | 0.4 | 37065 |
+| paisa | spec | hyst | tt | 13 | 1.3 | 0.5 | 37065 |
+| paisa | spec | hyst | tt | 14 | 1.1 | 0.4 | 37065 |
+| paisa | spec | hyst | tt | 15 | 1.0 | 0.3 | 37067 |
+| paisa | spec | hyst | tt | 16 | 1.2 | 0.5 | 37065 |
+| paisa | spec | hyst | tt | 17 | 1.1 | 0.4 | 37065 |
+| paisa | spec | hyst | tt | 18 | 1.2 | 0.4 | 37065 |
+| paisa | spec | hyst | tt | 19 | 1.1 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 20 | 1.2 | 0.5 | 37065 |
+| paisa | spec | inpath | fast |  | 0.1 |  |  |
+| paisa | spec | inpath | slow |  | 0.1 |  |  |
+| paisa | spec | inpath | tt |  | 0.1 |  |  |
+| paisa | spec | logic | tt |  | 1.3 |  |  |
+| paisa | spec | model | fast |  | 2.9 |  |  |
+| paisa | spec | model | slow |  | 3.1 |  |  |
+| paisa | spec | model | tt |  | 3.1 |  |  |
+| paisa | spec | offset | fast | 1 | 0.2 |  |  |
+| paisa | spec | offset | fast | 2 | 0.2 |  |  |
+| paisa | spec | offset | fast | 3 | 0.1 |  |  |
+| paisa | spec | offset | fast | 4 | 0.1 |  |  |
+| paisa | spec | offset | fast | 5 | 0.2 |  |  |
+| paisa | spec | offset | fast | 6 | 0.2 |  |  |
+| paisa | spec | offset | fast | 7 | 0.1 |  |  |
+| paisa | spec | offset | fast | 8 | 0.2 |  |  |
+| paisa | spec | offset | fast | 9 | 0.1 |  |  |
+| paisa | spec | offset | fast | 10 | 0.2 |  |  |
+| paisa | spec | offset | fast | 11 | 0.2 |  |  |
+| paisa | spec | offset | fast | 12 | 0.2 |  |  |
+| paisa | spec | offset | fast | 13 | 0.2 |  |  |
+| paisa | spec | offset | fast | 14 | 0.2 |  |  |
+| paisa | spec | offset | fast | 15 | 0.1 |  |  |
+| paisa | spec | offset | fast | 16 | 0.2 |  |  |
+| paisa | spec | offset | fast | 17 | 0.1 |  |  |
+| paisa | spec | offset | fast | 18 | 0.2 |  |  |
+| paisa | spec | offset | fast | 19 | 0.2 |  |  |
+| paisa | spec | offset | fast | 20 | 0.2 |  |  |
+| paisa | spec | offset | slow | 1 | 0.2 |  |  |
+| paisa | spec | offset | slow | 2 | 0.2 |  |  |
+| paisa | spec | offset | slow | 3 | 0.2 |  |  |
+| paisa | spec | offset | slow | 4 | 0.1 |  |  |
+| paisa | spec | offset | slow | 5 | 0.2 |  |  |
+| paisa | spec | offset | slow | 6 | 0.2 |  |  |
+| paisa | spec | offset | slow | 7 | 0.2 |  |  |
+| paisa | spec | offset | slow | 8 | 0.2 |  |  |
+| paisa | spec | offset | slow | 9 | 0.2 |  |  |
+| paisa | spec | offset | slow | 10 | 0.1 |  |  |
+| paisa | spec | offset | slow | 11 | 0.2 |  |  |
+| paisa | spec | offset | slow | 12 | 0.2 |  |  |
+| paisa | spec | offset | slow | 13 | 0.2 |  |  |
+| paisa | spec | offset | slow | 14 | 0.2 |  |  |
+| paisa | spec | offset | slow | 15 | 0.2 |  |  |
+| paisa | spec | offset | slow | 16 | 0.2 |  |  |
+| paisa | spec | offset | slow | 17 | 0.2 |  |  |
+| paisa | spec | offset | slow | 18 | 0.1 |  |  |
+| paisa | spec | offset | slow | 19 | 0.2 |  |  |
+| paisa | spec | offset | slow | 20 | 0.2 |  |  |
+| paisa | spec | offset | tt | 1 | 0.2 |  |  |
+| paisa | spec | offset | tt | 2 | 0.2 |  |  |
+| paisa | spec | offset | tt | 3 | 0.2 |  |  |
+| paisa | spec | offset | tt | 4 | 0.2 |  |  |
+| paisa | spec | offset | tt | 5 | 0.2 |  |  |
+| paisa | spec | offset | tt | 6 | 0.2 |  |  |
+| paisa | spec | offset | tt | 7 | 0.2 |  |  |
+| paisa | spec | offset | tt | 8 | 0.2 |  |  |
+| paisa | spec | offset | tt | 9 | 0.2 |  |  |
+| paisa | spec | offset | tt | 10 | 0.2 |  |  |
+| paisa | spec | offset | tt | 11 | 0.2 |  |  |
+| paisa | spec | offset | tt | 12 | 0.2 |  |  |
+| paisa | spec | offset | tt | 13 | 0.2 |  |  |
+| paisa | spec | offset | tt | 14 | 0.2 |  |  |
+| paisa | spec | offset | tt | 15 | 0.2 |  |  |
+| paisa | spec | offset | tt | 16 | 0.2 |  |  |
+| paisa | spec | offset | tt | 17 | 0.2 |  |  |
+| paisa | spec | offset | tt | 18 | 0.2 |  |  |
+| paisa | spec | offset | tt | 19 | 0.2 |  |  |
+| paisa | spec | offset | tt | 20 | 0.1 |  |  |
+| paisa | spec | stability | fast |  | 0.5 |  |  |
+| paisa | spec | stability | slow |  | 0.4 |  |  |
+| paisa | spec | stability | tt |  | 0.3 |  |  |
+| paisa | spec | startup | fast |  | 0.4 | 0.3 | 26023 |
+| paisa | spec | startup | slow |  | 0.5 | 0.5 | 26031 |
+| paisa | spec | startup | tt |  | 0.4 | 0.4 | 26029 |
+| paisa | faults/decision_early | logic | tt |  | 1.2 |  |  |
+| paisa | faults/ota_miller_cap | stability | fast |  | 0.3 |  |  |
+| paisa | faults/ota_miller_cap | stability | slow |  | 0.3 |  |  |
+| paisa | faults/ota_miller_cap | stability | tt |  | 0.3 |  |  |
+| paisa | faults/rcal_stub | model | fast |  | 2.3 |  |  |
+| paisa | faults/rcal_stub | model | slow |  | 2.4 |  |  |
+| paisa | faults/rcal_stub | model | tt |  | 2.3 |  |  |
+| paisa_crossings | spec | cal | fast_hot_low_supply |  | 12.4 | 12.3 | 48972 |
+| paisa_crossings | spec | cal | rc_high_hot |  | 13.6 | 13.5 | 48039 |
+| paisa_crossings | spec | cal | rc_low_cold |  | 15.7 | 15.7 | 53720 |
+| paisa_int1 | spec | stability | fast |  | 0.7 |  |  |
+| paisa_int1 | spec | stability | slow |  | 1.4 |  |  |
+| paisa_int1 | spec | stability | tt |  | 1.2 |  |  |
 <!-- end of generated run costs -->
