@@ -1,16 +1,6 @@
 # Routed design at the typical Liberty with the flow's SPEF, power at 64 MHz while the modulator converts
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set results $::env(PAISA_CAL_RESULTS)
-
-foreach file [list $results/6_final.odb $results/6_final.spef $liberty $::env(PAISA_CAL_SDC)] {
-  if { ![file exists $file] } { error "missing $file" }
-}
-
-read_db $results/6_final.odb
-read_liberty $liberty
-read_spef $results/6_final.spef
-set ::clock_tree_built 1
-source $::env(PAISA_CAL_SDC)
+source [file join [file dirname [info script]] routed.tcl]
 
 # activity after CAL_DONE
 # The clock runs at 64 MHz from the SDC. BS toggles at the idle loop's rate, about 0.15 per cycle on

@@ -5,17 +5,7 @@ set libraries [dict create \
   fast sky130_fd_sc_hd__ff_n40C_1v95.lib]
 if { ![dict exists $libraries $corner] } { error "unknown corner '$corner'" }
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/[dict get $libraries $corner]
-set results $::env(PAISA_CAL_RESULTS)
-
-foreach file [list $results/6_final.odb $results/6_final.spef $liberty $::env(PAISA_CAL_SDC)] {
-  if { ![file exists $file] } { error "missing $file" }
-}
-
-read_db $results/6_final.odb
-read_liberty $liberty
-read_spef $results/6_final.spef
-set ::clock_tree_built 1
-source $::env(PAISA_CAL_SDC)
+source [file join [file dirname [info script]] routed.tcl]
 
 # unrouted signal nets
 set unrouted 0
