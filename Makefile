@@ -5,8 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := paisa_int1_core paisa_comp paisa_dac paisa_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUT := build/layout/paisa_int1_core.gds
-MERGED := build/merged/paisa_int1_core.spice
+DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/paisa_draw.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 COSIM := build/cosim/paisa_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
@@ -111,38 +112,43 @@ review: all build/review_rail.toml build/review_input.toml
 	signoff sim build/review_rail.toml cal --corner tt --samples 0 --at v2rail=1
 	signoff sim build/review_input.toml cal --corner tt --samples 0 --at xhold=0.4
 
-# layout: the drawn core, GDS and Magic views under build/layout
-layout: $(LAYOUT)
+# layout: the drawn cells, each GDS with its Magic views in a folder of its own under build/layout
+layout: $(LAYOUTS)
 
 # Magic exits 0 when the script stops on a Tcl error, so the old GDS goes first and the log is read
-$(LAYOUT): layout/paisa_int1_core.tcl
+build/layout/%.gds: layout/%.tcl layout/paisa_draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/magic.log 2>&1 </dev/null || (tail -30 $(@D)/magic.log; exit 1)
-	@! grep -E 'Error parsing|^Error|invalid command name' $(@D)/magic.log || (echo "the layout script stopped on an error"; exit 1)
-	@test -s $@ || (tail -30 $(@D)/magic.log; echo "magic wrote no GDS"; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/$*.log 2>&1 </dev/null || (tail -30 $(@D)/$*.log; exit 1)
+	@! grep -E 'Error parsing|^Error|invalid command name' $(@D)/$*.log || (echo "the layout script of $* stopped on an error"; exit 1)
+	@test -s $@ || (tail -30 $(@D)/$*.log; echo "magic wrote no GDS for $*"; exit 1)
 
-# merged: the drawn core's extraction with its parallel fingers merged, which the configurations simulate.
-# signoff extract refuses a configuration whose extracted file does not exist yet, so Magic's extraction is
-# taken with a copy of the core's configuration that leaves the key out
+# merged: each drawn cell's extraction with its parallel fingers merged, which the configurations
+# simulate. signoff extract refuses a configuration whose extracted file does not exist yet, so
+# Magic's extraction is taken with a copy of the cell's own configuration that leaves the key out
 merged: $(MERGED)
 
-build/extract.toml: signoff/paisa_int1.toml
+config_of = signoff/$(subst _core,,$(1)).toml
+
+.SECONDEXPANSION:
+.SECONDARY: $(DRAWN:%=build/extract/%.toml) $(DRAWN:%=build/extracted/%.spice)
+build/extract/%.toml: $$(call config_of,$$*)
 	@mkdir -p $(@D)
-	sed '/^extracted = /d; s|^include = .*|&\nname = "paisa_int1_extract"|' $< > $@
+	sed '/^extracted = /d; s|^include = .*|&\nname = "$*_extract"|' $< > $@
 
-build/extracted/paisa_int1_core.spice: $(LAYOUT) build/netlist/paisa_int1_core.spice build/extract.toml
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice build/extract/%.toml
 	rm -f $@
-	signoff extract build/extract.toml paisa_int1_core
-	@test -s $@ || (echo "signoff extract wrote no netlist for paisa_int1_core"; exit 1)
+	signoff extract build/extract/$*.toml $*
+	@test -s $@ || (echo "signoff extract wrote no netlist for $*"; exit 1)
 
-$(MERGED): build/extracted/paisa_int1_core.spice python/paisa_merge.py
+build/merged/%.spice: build/extracted/%.spice python/paisa_merge.py
 	@mkdir -p $(@D)
 	$(PYTHON) python/paisa_merge.py $< $@
 
-# the committed plot of the drawn core, made from the GDS
-layout-plot: $(LAYOUT)
-	$(PYTHON_EXE) tools/plot_layout.py $(LAYOUT) doc/paisa_int1_layout.png
+# the committed plots of the drawn cells, made from their GDS
+layout-plot: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) tools/plot_layout.py build/layout/$$cell.gds doc/$$(echo $$cell | sed 's/_core$$//')_layout.png || exit 1; done
 
 # crossings: each block's shortest testbench at the crossings of the specification's ranges,
 # outside CI; doc/crossings.md records the figures
