@@ -141,9 +141,9 @@ build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice build/extract/
 	signoff extract build/extract/$*.toml $*
 	@test -s $@ || (echo "signoff extract wrote no netlist for $*"; exit 1)
 
-build/merged/%.spice: build/extracted/%.spice python/paisa_merge.py
+build/merged/%.spice: build/extracted/%.spice build/netlist/%.spice python/paisa_merge.py
 	@mkdir -p $(@D)
-	$(PYTHON) python/paisa_merge.py $< $@
+	$(PYTHON) python/paisa_merge.py $< $@ build/netlist/$*.spice
 
 # the committed plots of the drawn cells, made from their GDS
 layout-plot: $(LAYOUTS)

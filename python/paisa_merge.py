@@ -8,6 +8,11 @@ resistors and MIM units pass unchanged.
 The kit's mismatch scales with 1/sqrt(l*w*mult) of an instance, with w the total width and nf not in
 it, so one device of the summed width keeps the mismatch of the whole gate. Copies made with m= would
 share the draw of a single finger, so m= is never written.
+
+Given the cell's schematic, a merged transistor takes the name of the one schematic device with its
+model, length, total width and nets, so that a testbench's device probes (@m.xb.xmp1...) read the
+same device on the schematic and on the extraction. Where no such device or more than one exists,
+Magic's name stays.
 """
 
 import sys
@@ -166,11 +171,13 @@ def device_line(entry):
     return entry["line"]
 
 
-def merged_netlist(text, name="extraction"):
+def merged_netlist(text, name="extraction", schematic=None):
     header, devices, others = parse(text, name)
     entries, dropped = merge(devices)
     if not any("nf" in entry for entry in entries):
         raise MergeError(f"{name}: no transistor left to write")
+    if schematic is not None:
+        name_after_schematic(entries, schematic)
     cell = header.split()[1]
     lines = [f"* {cell}, Magic's extraction with parallel fingers merged and shorted dummies left out",
              f"* {len(devices)} devices read, {dropped} shorted dummies left out, {len(entries)} devices written",
@@ -181,15 +188,88 @@ def merged_netlist(text, name="extraction"):
     return "\n".join(lines) + "\n", len(devices), dropped, len(entries)
 
 
+def size_key(value):
+    return round(value, 6)
+
+
+def schematic_devices(text, cell, name="schematic"):
+    """Top-level transistors of the cell's .subckt in xschem's netlist, by model, size and nets."""
+    found = {}
+    inside = False
+    seen = False
+    for number, line in logical_lines(text, name):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            seen = seen or inside
+            continue
+        if first == ".ends":
+            inside = False
+            continue
+        if not inside or first[0] != "x":
+            continue
+        models = [index for index, word in enumerate(words) if word.startswith(MOS_PREFIXES)]
+        if not models:
+            continue
+        index = models[0]
+        if index != 5:
+            raise MergeError(f"{name}:{number}: {words[0]} has {index - 1} terminals, not 4")
+        sizes = {}
+        for word in words[index + 1:]:
+            key, equals, value = word.partition("=")
+            if equals and key.lower() in ("w", "l"):
+                try:
+                    sizes[key.lower()] = float(value)
+                except ValueError:
+                    raise MergeError(f"{name}:{number}: '{word}' is not a number") from None
+        if set(sizes) != {"w", "l"}:
+            raise MergeError(f"{name}:{number}: {words[0]} without W or L")
+        drain, gate, source, bulk = (net.lower() for net in words[1:5])
+        key = (words[index], size_key(sizes["l"]), size_key(sizes["w"]), gate, bulk, frozenset((drain, source)))
+        found.setdefault(key, []).append(words[0])
+    if not seen:
+        raise MergeError(f"{name}: no .subckt {cell}")
+    return found
+
+
+def name_after_schematic(entries, schematic):
+    """Merged transistors renamed after their one matching schematic device; the number renamed."""
+    keys = {}
+    for entry in entries:
+        if "nf" in entry:
+            drain, gate, source, bulk = (net.lower() for net in entry["nets"])
+            key = (entry["model"], size_key(entry["l"]), size_key(entry["w"]), gate, bulk,
+                   frozenset((drain, source)))
+            keys.setdefault(key, []).append(entry)
+    used = {entry["name"].lower() for entry in entries}
+    renamed = 0
+    for key, group in keys.items():
+        names = schematic.get(key, [])
+        if len(group) == 1 and len(names) == 1 and names[0].lower() not in used:
+            used.add(names[0].lower())
+            group[0]["name"] = names[0]
+            renamed += 1
+    return renamed
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: paisa_merge.py EXTRACTED MERGED", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: paisa_merge.py EXTRACTED MERGED [SCHEMATIC]", file=sys.stderr)
         return 2
     source, target = argv[1], argv[2]
     try:
         with open(source) as handle:
             text = handle.read()
-        netlist, read, dropped, written = merged_netlist(text, source)
+        schematic = None
+        if len(argv) == 4:
+            with open(argv[3]) as handle:
+                schematic_text = handle.read()
+            cell = parse(text, source)[0].split()[1]
+            schematic = schematic_devices(schematic_text, cell, argv[3])
+        netlist, read, dropped, written = merged_netlist(text, source, schematic)
         with open(target, "w") as handle:
             handle.write(netlist)
     except OSError as error:

@@ -149,3 +149,45 @@ def test_main_writes_the_merged_netlist(tmp_path):
     assert paisa_merge.main(["paisa_merge.py", str(source), str(target)]) == 0
     nets, _, values = devices(target.read_text())["X0"]
     assert values["nf"] == "2" and float(values["w"]) == pytest.approx(4.0)
+
+
+SCHEMATIC = "\n".join([
+    ".subckt core A B G OUT VDD VSS",
+    f"XM1 A G B VSS {NFET} L=1 W=15 nf=3 ad='int((nf+1)/2) * W/nf * 0.29'",
+    f"+ as='int((nf+2)/2) * W/nf * 0.29' mult=1 m=1",
+    f"XM2 OUT A VDD VDD {PFET} L=0.15 W=2 nf=1 mult=1 m=1",
+    f"XM3 OUT A VDD VDD {PFET} L=0.15 W=2 nf=1 mult=1 m=1",
+    ".ends"]) + "\n"
+
+
+def named(*lines):
+    schematic = paisa_merge.schematic_devices(SCHEMATIC, "core")
+    return devices(paisa_merge.merged_netlist(netlist(*lines), schematic=schematic)[0])
+
+
+def test_a_merged_device_takes_its_one_schematic_name():
+    result = named(
+        f"X0 B G A VSS {NFET} ad=1 pd=1 as=1 ps=1 w=5 l=1",
+        f"X1 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=5 l=1",
+        f"X2 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=5 l=1")
+    assert list(result) == ["XM1"]
+    assert result["XM1"][2]["nf"] == "3"
+
+
+def test_a_device_with_another_width_or_two_matches_keeps_its_number():
+    result = named(
+        f"X0 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=5 l=1",
+        f"X1 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=5 l=1",
+        f"X2 OUT A VDD VDD {PFET} ad=1 pd=1 as=1 ps=1 w=2 l=0.15")
+    assert sorted(result) == ["X0", "X2"]
+
+
+def test_a_schematic_without_the_cell_fails():
+    with pytest.raises(paisa_merge.MergeError, match="no .subckt"):
+        paisa_merge.schematic_devices(SCHEMATIC, "other")
+
+
+def test_a_schematic_transistor_without_its_width_fails():
+    broken = SCHEMATIC.replace("W=15 ", "")
+    with pytest.raises(paisa_merge.MergeError, match="without W or L"):
+        paisa_merge.schematic_devices(broken, "core")
