@@ -14,7 +14,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist layout merged layout-plot cosim logic flow model-corners sim spectrum plots datasheet costs review crossings check test signoff clean
+.PHONY: all netlist layout merged layout-plot floorplan block-figures cosim logic flow model-corners sim spectrum plots datasheet costs review crossings check test signoff clean
 
 all: netlist cosim layout merged
 
@@ -149,6 +149,22 @@ build/merged/%.spice: build/extracted/%.spice build/netlist/%.spice python/paisa
 layout-plot: $(LAYOUTS)
 	for cell in $(DRAWN); do \
 	  $(PYTHON_EXE) tools/plot_layout.py build/layout/$$cell.gds doc/$$(echo $$cell | sed 's/_core$$//')_layout.png || exit 1; done
+
+# floorplan: the floorplan sketch, block areas and the estimated wires between blocks
+floorplan: $(LAYOUTS)
+	$(PYTHON) tools/floorplan.py layout/floorplan.toml doc/floorplan.json doc/floorplan.png
+
+# block-figures: the figures that the model reads, from the schematics and from the extracted cells at
+# each corner, outside CI; the extracted params are those of the last make model-corners
+block-figures: all build/params.toml
+	@test -n "$(RUN)" || (echo 'make block-figures needs RUN="label of this run"'; exit 1)
+	@test -d build/model_corners/spec/params || (echo "run make model-corners first"; exit 1)
+	signoff sim build/params.toml params --corner tt,slow,fast -j 3 --schematic --out build/block_figures/params_schematic
+	signoff sim signoff/paisa.toml startup --corner tt,slow,fast -j 3 --samples 0 --schematic --out build/block_figures/startup_schematic
+	signoff sim signoff/paisa.toml startup --corner tt,slow,fast -j 3 --samples 0 --out build/block_figures/startup_extracted
+	$(PYTHON) tools/block_figures.py --run "$(RUN)" \
+	  --schematic build/block_figures/params_schematic build/block_figures/startup_schematic \
+	  --extracted build/model_corners build/block_figures/startup_extracted doc/block_figures.json
 
 # crossings: each block's shortest testbench at the crossings of the specification's ranges,
 # outside CI; doc/crossings.md records the figures

@@ -260,6 +260,51 @@ def model_plots(path):
     return "\n".join(lines)
 
 
+def block_figures(path):
+    """Schematic against extracted figures of the drawn blocks, from tools/block_figures.py's summary."""
+    try:
+        with open(path) as handle:
+            summary = json.load(handle)
+        corners = summary["corners"]
+        lines = ["| Block | Figure | Unit | " + " | ".join(f"{corner} schematic | {corner} extracted" for corner in corners) + " |",
+                 "|---|---|---|" + "---|---|" * len(corners)]
+        for row in summary["rows"]:
+            cells = " | ".join(f"{row['schematic'][corner]:.4g} | {row['extracted'][corner]:.4g}" for corner in corners)
+            lines.append(f"| {row['block']} | {row['label']} (`{row['figure']}`) | {row['unit']} | {cells} |")
+        lines += ["", f"*From {summary['run']}.*"]
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: not a summary of tools/block_figures.py ({error})") from None
+    return "\n".join(lines)
+
+
+def floorplan(path):
+    """Block areas and the wires between blocks, from tools/floorplan.py's summary."""
+    try:
+        with open(path) as handle:
+            summary = json.load(handle)
+        lines = ["| Block | Cell | Width (µm) | Height (µm) | Area (µm²) | Size from |",
+                 "|---|---|---|---|---|---|"]
+        seen = set()
+        for block in summary["blocks"]:
+            key = block["cell"] or block["name"]
+            if key in seen:
+                continue
+            seen.add(key)
+            lines.append(f"| {block['about']} | {block['cell'] or '(not drawn)'} | {block['width']:.1f} | "
+                         f"{block['height']:.1f} | {block['width'] * block['height']:.0f} | "
+                         f"{'GDS' if block['drawn'] else 'estimate'} |")
+        lines += ["", "| Net | From, to | Length (µm) | Load (fF) |", "|---|---|---|---|"]
+        for wire in summary["wires"]:
+            lines.append(f"| {wire['net']} | {', '.join(wire['pins'])} | {wire['length_um']:.0f} | {wire['load_ff']:.1f} |")
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: not a summary of tools/floorplan.py ({error})") from None
+    return "\n".join(lines)
+
+
 def fill(template, blocks):
     """The template with every marked block filled; a marker without a block, or the reverse, fails."""
     found = [match.group("name") for match in MARKER.finditer(template)]
@@ -302,6 +347,8 @@ def main(argv=None):
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     parser.add_argument("--configs", default=os.path.join(ROOT, "signoff"))
     parser.add_argument("--plots", default=os.path.join(ROOT, "doc", "model_plots.json"))
+    parser.add_argument("--blocks", default=os.path.join(ROOT, "doc", "block_figures.json"))
+    parser.add_argument("--floorplan", default=os.path.join(ROOT, "doc", "floorplan.json"))
     parser.add_argument("--power", default="paisa", help="the configuration whose power and offset are quoted")
     parser.add_argument("--bench", action="append", default=[], metavar="BENCH=FOLDER=LABEL",
                         help="take the offset, dc or flow runs from another signoff folder, made by the run LABEL")
@@ -314,7 +361,8 @@ def main(argv=None):
     if arguments.folders and not (arguments.run or "").strip():
         raise DatasheetError("the folders need the label of the run that left them (--run)")
 
-    blocks = {"model plots": model_plots(arguments.plots)}
+    blocks = {"model plots": model_plots(arguments.plots), "block figures": block_figures(arguments.blocks),
+              "floorplan": floorplan(arguments.floorplan)}
     if arguments.folders:
         blocks["run"] = f"The values below come from {arguments.run}."
     missing = []
