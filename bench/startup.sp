@@ -30,6 +30,8 @@ xc2 inp2 inn2 out2 icomp2 ihystp2 ihystn2 vdd2 0 paisa_comp
 
 .save v(vdd1) v(vdd2) @m.xb1.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xb2.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xb1.xmvo.msky130_fd_pr__pfet_01v8_lvt[id] @m.xb1.xmvo2.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xb1.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xb1.xmo2.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xb1.xmo3.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set num_threads=1
@@ -159,6 +161,40 @@ let ihyst_settle_ns = (thl - t901)*1e9
 let ihyst_ua = ihpfin*1e6
 echo "ihyst_settle_ns = $&ihyst_settle_ns"
 echo "ihyst_ua = $&ihyst_ua"
+
+* bias outputs after the fast ramp, for the loop model's block runs
+let ihystn_ua = ihnfin*1e6
+let io1 = abs(@m.xb1.xmo1.msky130_fd_pr__pfet_01v8_lvt[id])
+let io2 = abs(@m.xb1.xmo2.msky130_fd_pr__pfet_01v8_lvt[id])
+let io3 = abs(@m.xb1.xmo3.msky130_fd_pr__pfet_01v8_lvt[id])
+let iota1fin = sentinel
+let iota2fin = sentinel
+let icompfin = sentinel
+meas tran iota1fin find io1 at=129u
+meas tran iota2fin find io2 at=129u
+meas tran icompfin find io3 at=129u
+if iota1fin >= sentinel
+  let ok = 0
+end
+if iota2fin >= sentinel
+  let ok = 0
+end
+if icompfin >= sentinel
+  let ok = 0
+end
+if ok = 0
+  echo "startup: no final output current"
+  quit 1
+end
+let iota1_ua = iota1fin*1e6
+let iota2_ua = iota2fin*1e6
+let icomp_ua = icompfin*1e6
+let iref_fast_ua = ifin1*1e6
+echo "ihystn_ua = $&ihystn_ua"
+echo "iota1_ua = $&iota1_ua"
+echo "iota2_ua = $&iota2_ua"
+echo "icomp_ua = $&icomp_ua"
+echo "iref_ua = $&iref_fast_ua"
 
 * run cost
 rusage time tranpoints

@@ -172,10 +172,12 @@ T {pass device and copy} 1380 -330 0 0 0.3 0.3 {}
 T {24/6 LVT: Vdsat 0.44 V at 19.7 uA at the hot corners. A quarter of
 the gate area that matching alone would pick, so that G slews to its
 level within about 1.1 us of VDD at slow} 1380 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -80 0 0 {name=CC W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -80 0 0 {name=CC W=20 L=20 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 T {3.2 pF, with the gates of MV and both copies
 the loop's dominant pole. Tied to VDD, so that
-G follows the supply and IHYST rejects it} 1300 -200 0 0 0.2 0.2 {}
+G follows the supply and IHYST rejects it.
+Four 20 um squares in parallel, because the
+kit's MIM generator draws at most 30 um a side} 1300 -200 0 0 0.2 0.2 {}
 N 1400 -110 1400 -130 {lab=VDD}
 C {devices/lab_pin.sym} 1400 -130 0 0 {name=l45 lab=VDD}
 N 1400 -50 1400 -20 {lab=G}
@@ -291,40 +293,6 @@ C {devices/lab_pin.sym} 1000 460 0 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 900 460 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 800 460 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 780 430 0 0 {name=l76 lab=VREFN}
-T {estimated wire loads, dropped once the cell is drawn} 40 560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 60 630 0 0 {name=CW1 value=2f}
-C {devices/capa.sym} 120 630 0 0 {name=CW2 value=2f}
-C {devices/capa.sym} 180 630 0 0 {name=CW3 value=2f}
-C {devices/capa.sym} 240 630 0 0 {name=CW4 value=2f}
-C {devices/capa.sym} 300 630 0 0 {name=CW5 value=2f}
-C {devices/capa.sym} 360 630 0 0 {name=CW6 value=2f}
-C {devices/capa.sym} 420 630 0 0 {name=CW7 value=2f}
-C {devices/capa.sym} 480 630 0 0 {name=CW8 value=2f}
-C {devices/capa.sym} 540 630 0 0 {name=CW9 value=2f}
-C {devices/capa.sym} 600 630 0 0 {name=CW10 value=2f}
-C {devices/capa.sym} 660 630 0 0 {name=CW11 value=2f}
-C {devices/lab_pin.sym} 60 600 0 0 {name=l77 lab=VP}
-C {devices/lab_pin.sym} 120 600 0 0 {name=l78 lab=VN}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l79 lab=G}
-C {devices/lab_pin.sym} 240 600 0 0 {name=l80 lab=X}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l81 lab=YA}
-C {devices/lab_pin.sym} 360 600 0 0 {name=l82 lab=TA}
-C {devices/lab_pin.sym} 420 600 0 0 {name=l83 lab=SU}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l84 lab=NR}
-C {devices/lab_pin.sym} 540 600 0 0 {name=l85 lab=VC}
-C {devices/lab_pin.sym} 600 600 0 0 {name=l86 lab=HC}
-C {devices/lab_pin.sym} 660 600 0 0 {name=l100 lab=HC2}
-N 600 660 660 660 {lab=VSS}
-N 60 660 120 660 {lab=VSS}
-N 120 660 180 660 {lab=VSS}
-N 180 660 240 660 {lab=VSS}
-N 240 660 300 660 {lab=VSS}
-N 300 660 360 660 {lab=VSS}
-N 360 660 420 660 {lab=VSS}
-N 420 660 480 660 {lab=VSS}
-N 480 660 540 660 {lab=VSS}
-N 540 660 600 660 {lab=VSS}
-C {devices/lab_pin.sym} 60 660 0 0 {name=l87 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2260 -20 0 0 {name=MVO2 L=6 W=24 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 70 0 1 {name=MVC2 L=0.5 W=96 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 2220 -20 2240 -20 {lab=G}

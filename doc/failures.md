@@ -102,6 +102,12 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **Hysteresis testbench.** Trip points read at the comparator pins were corrupted by kickback, which gave a false 2.4 mV offset. The differential was then read on the source side of a 5 kΩ source. With the resistor-ratio comparator the source is 200 Ω and 0.5 pF, like OTA2's closed-loop output. While one current was steered from pin to pin, the pins jumped at each trip, and the trip was read where they started to jump. With a copy for each side the pins no longer move, and the trip is read on the pins where OUT crosses mid-rail, on 40 µs ramps. On these ramps the output lingers about 30 ns near mid-rail, and with the testbench's 4 ns time step one run in 63 of the clean-clone run (tt, seed 19, VCM + 50 mV) showed a 40 mV dip there and counted three crossings. Run again with a 0.2 ns step, the same case crosses once, so the count is left as printed and no row judges it.
 
+**Bias resistor row too close to its tap ring.** In the first draw of the bias block the last unit of the RH and RB row sat 0.3 µm from the ring's diffusion, and Magic flagged poly.9, which needs 0.48 µm from a poly resistor to diffusion. The ring's right side is now 1 µm further out.
+
+**CC larger than the kit's MIM generator.** cap_mim_m3_1 is drawn at most 30 µm a side, so the 40 µm square of CC could not be drawn in one piece. It is four 20 µm squares in parallel, W = 20 L = 20 MF = 4 in the schematic. The kit's model of the MIM counts area only, so the value stays 3.2 pF.
+
+**The bias configuration cannot pass on its own branch.** The startup testbench loads the bias with comparators, and signoff holds its rows to the layouts of every cell in the deck. With the comparator still drawn elsewhere, both rows read "met on the schematic" and fail, though the extracted bias meets them at every corner. They stand in signoff/pending until the comparator's layout is merged.
+
 ## Modulator
 
 **Calibration search landed 9% low.** In the first cal run the code came out at 6 and R2C2·Δ/Vs at −8.8%. When the ramp gate opened the calibration path, the DAC floated the far end of Rcal, and that node and the resistor's own capacitance kept charging C2 for about 10 ns, so v2 stopped 35 mV past each trip point and every ramp started low. Both far ends of Rcal are now parked at VCM while the path is stopped, and the same run gives code 10 and +2.1%.
