@@ -5,9 +5,9 @@
 array set mos {
   MP1  {pfet_01v8_lvt 2    2   2 VP     VP    VDD}
   MP2  {pfet_01v8_lvt 2    2   2 VN     VP    VDD}
-  MO1  {pfet_01v8_lvt 3    2   2 IOTA1  VP    VDD}
-  MO2  {pfet_01v8_lvt 3    2   2 IOTA2  VP    VDD}
-  MO3  {pfet_01v8_lvt 4    2   1 ICOMP  VP    VDD}
+  MO1  {pfet_01v8_lvt 2    2   3 IOTA1  VP    VDD}
+  MO2  {pfet_01v8_lvt 2    2   3 IOTA2  VP    VDD}
+  MO3  {pfet_01v8_lvt 2    2   2 ICOMP  VP    VDD}
   MA3  {pfet_01v8_lvt 4    4   1 YA     YA    VDD}
   MA4  {pfet_01v8_lvt 4    4   1 G      YA    VDD}
   MS1  {pfet_01v8     0.42 20  1 SU     VSS   VDD}
@@ -29,10 +29,11 @@ array set mos {
 
 # rows, bottom up in each island; D is a one-finger dummy of its left neighbour (or of its right
 # one at a row's start) with every terminal on the supply.
-# MP1 and MP2 are split into two 2 um fingers so that the pair can sit in common centroid, and
-# MN2's pieces flank MN1's so that the 1:4 pair shares one centroid; the three IHYST sources
-# MV, MVO and MVO2, and the cascodes MVC and MVC2 about MR, are mirrored about their row's
-# centre for the same reason, since IHYST is MV's current copied and both copies must agree
+# MP1 and MP2 take two 2 um fingers each so that the pair can sit in common centroid, and MN2's
+# pieces flank MN1's so that the 1:4 pair shares one centroid. The output mirrors take 2 um
+# fingers too, because with 3 and 4 um fingers the model's width terms made them copy MP1 3% low.
+# The three IHYST sources MV, MVO and MVO2, and the cascodes MVC and MVC2 about MR, are mirrored
+# about their row's centre, since IHYST is MV's current copied and both copies must agree.
 set islands {
   nfet {
     {D MN2 MN1 MN2 MN2 MN1 MN2 D}

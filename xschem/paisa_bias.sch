@@ -15,9 +15,10 @@ C {devices/iopin.sym} 2280 140 0 0 {name=p9 lab=IHYSTN}
 C {devices/iopin.sym} -100 -340 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -100 -300 0 0 {name=p8 lab=VSS}
 T {beta multiplier} 40 -330 0 0 0.3 0.3 {}
-T {reference mirror, 13 uA at tt, L=2} 140 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 1 {name=MP1 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -200 0 0 {name=MP2 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {reference mirror, 13 uA at tt, L=2. MP1 and MP2 in two
+2 um fingers each, for their common centroid} 140 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 1 {name=MP1 L=2 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -200 0 0 {name=MP2 L=2 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 1 {name=MN2 L=1 W=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MN1 L=1 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 T {K = 4, moderate inversion} 130 30 0 0 0.2 0.2 {}
@@ -96,10 +97,11 @@ N 560 130 580 130 {lab=VSS}
 C {devices/lab_pin.sym} 580 130 0 1 {name=l23 lab=VSS}
 T {bias outputs} 640 -330 0 0 0.3 0.3 {}
 T {1.5 x reference, 20 uA at tt} 640 -290 0 0 0.2 0.2 {}
-T {1 x reference} 900 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -200 0 0 {name=MO1 L=2 W=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MO2 L=2 W=6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -200 0 0 {name=MO3 L=2 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {1 x reference. 2 um fingers, as in MP1, so that
+every output copies it exactly} 900 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 -200 0 0 {name=MO1 L=2 W=6 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MO2 L=2 W=6 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -200 0 0 {name=MO3 L=2 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 640 -200 660 -200 {lab=VP}
 N 760 -200 780 -200 {lab=VP}
 N 880 -200 900 -200 {lab=VP}
