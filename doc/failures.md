@@ -106,6 +106,8 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **CC larger than the kit's MIM generator.** cap_mim_m3_1 is drawn at most 30 µm a side, so the 40 µm square of CC could not be drawn in one piece. It is four 20 µm squares in parallel, W = 20 L = 20 MF = 4 in the schematic. The kit's model of the MIM counts area only, so the value stays 3.2 pF.
 
+**Drawn bias mirrors 3% low.** With MP1 and MP2 split into 2 µm fingers for their common centroid, the output mirrors kept 3 and 4 µm fingers, and the extracted IOTA1, IOTA2 and ICOMP read 19.68, 19.68 and 12.94 µA at tt against 20.28, 20.28 and 13.35 µA on the schematic, with the reference within 0.2%. The model's width terms differ between finger widths, so the ratio no longer followed the total widths. Every mirror device now has 2 µm fingers (MO1 and MO2 W = 6 nf = 3, MO3 W = 4 nf = 2, MP1 and MP2 W = 4 nf = 2 in the schematic), and the extraction reads 19.91, 19.91 and 13.33 µA against 19.97, 19.97 and 13.37 µA on the schematic (startup testbench of the bias configuration, tt).
+
 **The bias configuration cannot pass on its own branch.** The startup testbench loads the bias with comparators, and signoff holds its rows to the layouts of every cell in the deck. With the comparator still drawn elsewhere, both rows read "met on the schematic" and fail, though the extracted bias meets them at every corner. They stand in signoff/pending until the comparator's layout is merged.
 
 ## Modulator
