@@ -52,3 +52,11 @@ def test_a_drawn_block_without_its_gds_fails():
     plan = {"block": [{"name": "a", "cell": "nocell", "x": 0, "y": 0}]}
     with pytest.raises(floorplan.FloorplanError, match="no such file"):
         floorplan.blocks_of(plan, "/nonexistent")
+
+
+def test_a_flipped_block_mirrors_its_pins_top_to_bottom():
+    plan = {"block": [
+        {"name": "a", "size": [10, 20], "x": 0, "y": 0, "pins": {"OUT": [10, 2]}},
+        {"name": "b", "size": [10, 20], "x": 50, "y": 0, "flip": True, "pins": {"IN": [0, 2]}}]}
+    wire = floorplan.wire_of({"net": "n", "pins": ["a.OUT", "b.IN"]}, floorplan.blocks_of(plan, "/nonexistent"))
+    assert wire["length_um"] == pytest.approx(40 + 16)

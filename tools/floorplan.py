@@ -1,6 +1,7 @@
 """Floorplan sketch of the modulator: block sizes from the drawn cells' GDS, wire lengths and loads.
 
-The blocks sit where layout/floorplan.toml puts them, unrotated. A drawn block takes its size and pin
+The blocks sit where layout/floorplan.toml puts them, unrotated, or flipped top to bottom where the file
+says flip = true. A drawn block takes its size and pin
 positions from its GDS (the port labels of its top cell); a block not drawn yet takes the estimated
 size and pins given in the file. Each wire runs from pin to pin in the order listed, as horizontal and
 vertical segments, and its load is that length of the given metal over substrate, from the area and
@@ -57,9 +58,11 @@ def blocks_of(plan, root):
             width, height = entry["size"]
             pins = {pin.upper(): tuple(place) for pin, place in entry.get("pins", {}).items()}
             drawn = False
+        if entry.get("flip", False):
+            pins = {pin: (x, height - y) for pin, (x, y) in pins.items()}
         blocks[name] = {"name": name, "cell": entry.get("cell", ""), "about": entry.get("about", ""),
                         "x": float(entry["x"]), "y": float(entry["y"]), "width": width, "height": height,
-                        "pins": pins, "drawn": drawn}
+                        "pins": pins, "drawn": drawn, "flip": bool(entry.get("flip", False))}
     return blocks
 
 
@@ -99,7 +102,8 @@ def draw(blocks, wires, png):
         face = "#dde6f2" if block["drawn"] else "#f4f4f4"
         axes.add_patch(plt.Rectangle((block["x"], block["y"]), block["width"], block["height"],
                                      facecolor=face, edgecolor="black", linestyle="-" if block["drawn"] else "--"))
-        axes.text(block["x"] + block["width"] / 2, block["y"] + block["height"] / 2, block["name"],
+        label = block["name"] + (" (flipped)" if block["flip"] else "")
+        axes.text(block["x"] + block["width"] / 2, block["y"] + block["height"] / 2, label,
                   ha="center", va="center", fontsize=8)
     colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
     for index, wire in enumerate(wires):
@@ -138,7 +142,7 @@ def main(argv=None):
     wires = [wire_of(entry, blocks) for entry in plan.get("wire", [])]
     draw(blocks, wires, arguments.png)
     summary = {"plan": os.path.relpath(arguments.plan, arguments.root),
-               "blocks": [{key: block[key] for key in ("name", "cell", "about", "x", "y", "width", "height", "drawn")}
+               "blocks": [{key: block[key] for key in ("name", "cell", "about", "x", "y", "width", "height", "drawn", "flip")}
                           for block in blocks.values()],
                "wires": [{key: wire[key] for key in ("net", "pins", "layer", "width_um", "length_um", "load_ff")}
                          for wire in wires]}
