@@ -9,7 +9,6 @@ T {input complements} -200 -560 0 0 0.4 0.4 {}
 T {select latch} 700 -560 0 0 0.4 0.4 {}
 T {drivers} 1520 -560 0 0 0.4 0.4 {}
 T {reference switches} 2100 -560 0 0 0.4 0.4 {}
-T {Every cap to VSS is an estimated wire load, dropped once the cell is drawn.} -200 -630 0 0 0.3 0.3 {}
 T {minimum logic} 20 -420 0 0 0.25 0.25 {}
 T {always-on pass gate,
 matches the inverter delay} -60 60 0 0 0.25 0.25 {}
@@ -40,9 +39,6 @@ N -200 -140 0 -140 {}
 N -200 -300 0 -300 {}
 N 0 -300 120 -300 {}
 N 120 -300 160 -300 {}
-C {devices/capa.sym} 0 -250 0 0 {name=C1 value=2f}
-N 0 -300 0 -280 {}
-N 0 -220 0 -140 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPDN L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MNDN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 220 -430 220 -460 {}
@@ -61,10 +57,6 @@ N 220 -300 220 -230 {}
 N 220 -300 400 -300 {}
 N 400 -300 480 -300 {}
 C {devices/lab_pin.sym} 480 -300 0 1 {name=l6 lab=dn}
-C {devices/capa.sym} 400 -250 0 0 {name=C3 value=2f}
-N 400 -300 400 -280 {}
-N 400 -220 400 -200 {}
-C {devices/lab_pin.sym} 400 -200 0 1 {name=l7 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNDT L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 1 {name=MPDT L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 120 -300 120 -60 {}
@@ -88,17 +80,9 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l11 lab=VDD}
 N 120 100 340 100 {}
 N 340 100 480 100 {}
 C {devices/lab_pin.sym} 480 100 0 1 {name=l12 lab=dt}
-C {devices/capa.sym} 340 150 0 0 {name=C4 value=2f}
-N 340 100 340 120 {}
-N 340 180 340 200 {}
-C {devices/lab_pin.sym} 340 200 0 0 {name=l13 lab=VSS}
 N -200 300 0 300 {}
 N 0 300 480 300 {}
 C {devices/lab_pin.sym} 480 300 0 1 {name=l14 lab=EN}
-C {devices/capa.sym} 0 350 0 0 {name=C2 value=2f}
-N 0 300 0 320 {}
-N 0 380 0 400 {}
-C {devices/lab_pin.sym} 0 400 0 0 {name=l15 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MPSP1 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 940 -400 0 0 {name=MPSP2 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -400 0 0 {name=MPSP3 L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -147,10 +131,6 @@ N 1280 -330 1400 -330 {}
 N 1400 -330 1480 -330 {}
 N 1480 -330 1540 -330 {}
 C {devices/lab_wire.sym} 1480 -330 0 0 {name=l29 lab=selp_b}
-C {devices/capa.sym} 1400 -280 0 0 {name=C5 value=2f}
-N 1400 -330 1400 -310 {}
-N 1400 -250 1400 -230 {}
-C {devices/lab_pin.sym} 1400 -230 0 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -430 0 0 {name=MPSPD L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -230 0 0 {name=MNSPD L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1600 -430 1640 -430 {}
@@ -168,10 +148,6 @@ N 1600 -330 1600 -260 {}
 N 1600 -330 1760 -330 {}
 N 1760 -330 1840 -330 {}
 C {devices/lab_pin.sym} 1840 -330 0 1 {name=l34 lab=selp}
-C {devices/capa.sym} 1760 -280 0 0 {name=C7 value=2f}
-N 1760 -330 1760 -310 {}
-N 1760 -250 1760 -230 {}
-C {devices/lab_pin.sym} 1760 -230 0 1 {name=l35 lab=VSS}
 N 640 100 720 100 {}
 N 720 100 960 100 {}
 N 960 100 1200 100 {}
@@ -225,10 +201,6 @@ N 1280 230 1400 230 {}
 N 1400 230 1480 230 {}
 N 1480 230 1540 230 {}
 C {devices/lab_wire.sym} 1480 230 0 0 {name=l50 lab=seln_b}
-C {devices/capa.sym} 1400 280 0 0 {name=C6 value=2f}
-N 1400 230 1400 250 {}
-N 1400 310 1400 330 {}
-C {devices/lab_pin.sym} 1400 330 0 0 {name=l51 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 130 0 0 {name=MPSND L=0.15 W=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 330 0 0 {name=MNSND L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1600 130 1640 130 {}
@@ -246,25 +218,13 @@ N 1600 230 1600 300 {}
 N 1600 230 1760 230 {}
 N 1760 230 1840 230 {}
 C {devices/lab_pin.sym} 1840 230 0 1 {name=l55 lab=seln}
-C {devices/capa.sym} 1760 280 0 0 {name=C8 value=2f}
-N 1760 230 1760 250 {}
-N 1760 310 1760 330 {}
-C {devices/lab_pin.sym} 1760 330 0 1 {name=l56 lab=VSS}
 N 2100 -300 2580 -300 {}
 N 2580 -300 2580 -380 {}
 N 2580 -380 3880 -380 {}
 N 3880 -380 3960 -380 {}
-C {devices/capa.sym} 3880 -430 2 0 {name=C9 value=5f}
-N 3880 -400 3880 -380 {}
-N 3880 -460 3880 -480 {}
-C {devices/lab_pin.sym} 3880 -480 0 0 {name=l57 lab=VSS}
 N 3060 -300 3540 -300 {}
 N 3540 -300 3880 -300 {}
 N 3880 -300 3960 -300 {}
-C {devices/capa.sym} 3880 -250 0 0 {name=C10 value=5f}
-N 3880 -300 3880 -280 {}
-N 3880 -220 3880 -200 {}
-C {devices/lab_pin.sym} 3880 -200 0 0 {name=l58 lab=VSS}
 N 1900 -60 2100 -60 {}
 N 2100 -60 3060 -60 {}
 N 1900 0 2580 0 {}

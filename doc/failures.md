@@ -52,6 +52,8 @@ Each entry is a failure met in simulation while the blocks were built, with its 
 
 **DAC edge asymmetry.** With D straight into the NAND, rising and falling delays differed by 130 ps because one path had an extra inverter. The other side now takes D through an always-on pass gate matched to the inverter, which leaves 52 ps.
 
+**DAC layout with D, VDD and VSS shorted.** The first drawn DAC failed the layout match with D, VDD, VSS and the substrate on one net. The gate band between the logic rows keeps short metal3 pieces of many nets at one height, and a net with pieces on both halves (selp_b, seln_b) was drawn as one piece from its left end to its right end across all the others. Each half of that band now has its own pieces, and the match passes.
+
 **Unknown outputs at power-up.** In the reset test, a reset level set in a declaration made no falling edge, so the asynchronous reset never fired. The testbench now drives RST_N low in an initial block. In d_cosim the outputs likewise take their reset values only at the first clock edge while RST_N is low, which the supply ramp covers.
 
 **Co-simulation library misnamed.** With only `.sv` sources, vlnggen writes its library as `.so` and exits 0 even when Verilator fails. The Makefile tests for the library and renames it.
