@@ -134,7 +134,7 @@ config_of = signoff/$(subst _core,,$(1)).toml
 .SECONDARY: $(DRAWN:%=build/extract/%.toml) $(DRAWN:%=build/extracted/%.spice)
 build/extract/%.toml: $$(call config_of,$$*)
 	@mkdir -p $(@D)
-	sed '/^extracted = /d; s|^include = .*|&\nname = "$*_extract"|' $< > $@
+	(echo 'name = "$*_extract"'; sed '/^extracted = /d' $<) > $@
 
 build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice build/extract/%.toml
 	rm -f $@
