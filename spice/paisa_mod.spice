@@ -85,13 +85,31 @@ xff clkb comp VSS VSS VDD_GLUE VDD_GLUE q q_n sky130_fd_sc_hd__dfxbp_1
 xbsd q VSS VSS VDD_DAC VDD_DAC bsd sky130_fd_sc_hd__buf_4
 xbso q VSS VSS VDD_GLUE VDD_GLUE BS sky130_fd_sc_hd__buf_2
 
-* wire loads
-cw1p v1p VSS 10f
-cw1n v1n VSS 10f
-cw2p v2p VSS 10f
-cw2n v2n VSS 10f
-cwbsd bsd VSS 15f
+* wires between blocks, from the floorplan sketch (metal3 over substrate, no coupling)
+cw1p v1p VSS 16.1f
+cw1n v1n VSS 16.3f
+cw2p v2p VSS 1.6f
+cw2n v2n VSS 1.7f
+cwd1p d1p VSS 1.4f
+cwd1n d1n VSS 3.0f
+cwd2p d2p VSS 3.0f
+cwd2n d2n VSS 1.3f
+cwcp cp VSS 3.1f
+cwcn cn VSS 1.2f
+cws2p s2p VSS 7.6f
+cws2n s2n VSS 6.3f
+cwbsd bsd VSS 51.5f
+cwbusy busy_n VSS 51.6f
+cwen2 en2 VSS 24.3f
+cwup up VSS 24.1f
+cwcal calen VSS 23.7f
+cwicomp icomp VSS 24.1f
+cwihp ihystp VSS 8.6f
+cwihn ihystn VSS 10.0f
+cwiota1 iota1 VSS 25.6f
+cwiota2 iota2 VSS 16.1f
+
+* wiring inside the sampler block, not drawn, estimated
 cwclk clkb VSS 10f
 cwcomp comp VSS 5f
-cwcal calen VSS 5f
 .ends paisa_mod_core

@@ -31,7 +31,7 @@ xbsd q 0 0 vdd vdd bsd sky130_fd_sc_hd__buf_4
 xbso q 0 0 vdd vdd bs sky130_fd_sc_hd__buf_2
 xload clk bs 0 0 vdd vdd lq lqn sky130_fd_sc_hd__dfxbp_1
 cbs bs 0 20f
-cwbsd bsd 0 15f
+cwbsd bsd 0 51.5f
 cwclk clkb 0 10f
 
 * DAC1 and DAC2, each into the core's Rd units ending at a held summing node
@@ -40,6 +40,11 @@ cwclk clkb 0 10f
 * poly's own capacitance delays it behind the far end.
 xdac1 bsd vdd vrefp vrefn d1n d1p vdd 0 paisa_dac
 xdac2 bsd vdd vrefp vrefn d2p d2n vdd 0 paisa_dac
+* wires from the DACs to the cores, from the floorplan sketch
+cwd1p d1p 0 1.4f
+cwd1n d1n 0 3.0f
+cwd2p d2p 0 3.0f
+cwd2n d2n 0 1.3f
 xr1p1 d1p r1p1 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
 xr1p2 r1p1 r1p2 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
 xr1p3 r1p2 r1p3 0 sky130_fd_pr__res_high_po_1p41 L=107.2 mult=1 m=1
