@@ -11,8 +11,9 @@ share the draw of a single finger, so m= is never written.
 
 Given the cell's schematic, a merged transistor takes the name of the one schematic device with its
 model, length, total width and nets, so that a testbench's device probes (@m.xb.xmp1...) read the
-same device on the schematic and on the extraction. Where no such device or more than one exists,
-Magic's name stays.
+same device on the schematic and on the extraction, and takes that device's drain and source, since
+Magic may write any finger either way round and a probe of vds would change sign. Where no such
+device or more than one exists, Magic's name and the first finger's orientation stay.
 """
 
 import sys
@@ -229,14 +230,15 @@ def schematic_devices(text, cell, name="schematic"):
             raise MergeError(f"{name}:{number}: {words[0]} without W or L")
         drain, gate, source, bulk = (net.lower() for net in words[1:5])
         key = (words[index], size_key(sizes["l"]), size_key(sizes["w"]), gate, bulk, frozenset((drain, source)))
-        found.setdefault(key, []).append(words[0])
+        found.setdefault(key, []).append((words[0], drain))
     if not seen:
         raise MergeError(f"{name}: no .subckt {cell}")
     return found
 
 
 def name_after_schematic(entries, schematic):
-    """Merged transistors renamed after their one matching schematic device; the number renamed."""
+    """Merged transistors renamed after their one matching schematic device and turned to its drain;
+    the number renamed."""
     keys = {}
     for entry in entries:
         if "nf" in entry:
@@ -247,10 +249,17 @@ def name_after_schematic(entries, schematic):
     used = {entry["name"].lower() for entry in entries}
     renamed = 0
     for key, group in keys.items():
-        names = schematic.get(key, [])
-        if len(group) == 1 and len(names) == 1 and names[0].lower() not in used:
-            used.add(names[0].lower())
-            group[0]["name"] = names[0]
+        matches = schematic.get(key, [])
+        if len(group) == 1 and len(matches) == 1 and matches[0][0].lower() not in used:
+            name, drain = matches[0]
+            entry = group[0]
+            used.add(name.lower())
+            entry["name"] = name
+            if entry["nets"][0].lower() != drain:
+                nets = entry["nets"]
+                nets[0], nets[2] = nets[2], nets[0]
+                entry["ad"], entry["as"] = entry["as"], entry["ad"]
+                entry["pd"], entry["ps"] = entry["ps"], entry["pd"]
             renamed += 1
     return renamed
 

@@ -174,6 +174,28 @@ def test_a_merged_device_takes_its_one_schematic_name():
     assert result["XM1"][2]["nf"] == "3"
 
 
+def test_a_named_device_takes_the_schematic_drain_in_either_order():
+    reversed_first = named(
+        f"X0 B G A VSS {NFET} ad=2 pd=8 as=1 ps=4 w=5 l=1",
+        f"X1 A G B VSS {NFET} ad=3 pd=12 as=7 ps=30 w=5 l=1",
+        f"X2 B G A VSS {NFET} ad=5 pd=20 as=6 ps=24 w=5 l=1")["XM1"]
+    forward_first = named(
+        f"X1 A G B VSS {NFET} ad=3 pd=12 as=7 ps=30 w=5 l=1",
+        f"X0 B G A VSS {NFET} ad=2 pd=8 as=1 ps=4 w=5 l=1",
+        f"X2 B G A VSS {NFET} ad=5 pd=20 as=6 ps=24 w=5 l=1")["XM1"]
+    for nets, _, values in (reversed_first, forward_first):
+        assert nets == ["A", "G", "B", "VSS"]
+        assert float(values["ad"]) == pytest.approx(1 + 3 + 6)
+        assert float(values["pd"]) == pytest.approx(4 + 12 + 24)
+        assert float(values["as"]) == pytest.approx(2 + 7 + 5)
+        assert float(values["ps"]) == pytest.approx(8 + 30 + 20)
+
+
+def test_an_unnamed_device_keeps_the_first_finger_orientation():
+    result = named(f"X0 VDD A OUT VDD {PFET} ad=2 pd=8 as=1 ps=4 w=2 l=0.5")
+    assert result["X0"][0] == ["VDD", "A", "OUT", "VDD"]
+
+
 def test_a_device_with_another_width_or_two_matches_keeps_its_number():
     result = named(
         f"X0 A G B VSS {NFET} ad=1 pd=1 as=1 ps=1 w=5 l=1",
