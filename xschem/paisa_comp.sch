@@ -297,37 +297,6 @@ C {devices/lab_pin.sym} 460 40 0 0 {name=l62 lab=GN}
 C {devices/lab_pin.sym} 680 60 0 1 {name=l63 lab=S}
 C {devices/lab_pin.sym} 1020 -20 0 0 {name=l64 lab=C}
 C {devices/lab_pin.sym} 1300 -40 0 1 {name=l65 lab=O1}
-T {estimated wire loads, dropped once the cell is drawn} 1000 330 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1020 400 0 0 {name=CW1 value=2f}
-C {devices/capa.sym} 1080 400 0 0 {name=CW2 value=2f}
-C {devices/capa.sym} 1140 400 0 0 {name=CW3 value=2f}
-C {devices/capa.sym} 1200 400 0 0 {name=CW4 value=2f}
-C {devices/capa.sym} 1260 400 0 0 {name=CW5 value=2f}
-C {devices/capa.sym} 1320 400 0 0 {name=CW6 value=2f}
-C {devices/capa.sym} 1380 400 0 0 {name=CW7 value=2f}
-C {devices/capa.sym} 1440 400 0 0 {name=CW8 value=2f}
-C {devices/capa.sym} 1500 400 0 0 {name=CW9 value=2f}
-C {devices/capa.sym} 1560 400 0 0 {name=CW10 value=2f}
-C {devices/lab_pin.sym} 1020 370 0 0 {name=l50 lab=A}
-C {devices/lab_pin.sym} 1080 370 0 0 {name=l51 lab=B}
-C {devices/lab_pin.sym} 1140 370 0 0 {name=l52 lab=S}
-C {devices/lab_pin.sym} 1200 370 0 0 {name=l53 lab=GP}
-C {devices/lab_pin.sym} 1260 370 0 0 {name=l54 lab=GN}
-C {devices/lab_pin.sym} 1320 370 0 0 {name=l55 lab=C}
-C {devices/lab_pin.sym} 1380 370 0 0 {name=l56 lab=O1}
-C {devices/lab_pin.sym} 1440 370 0 0 {name=l57 lab=OUT}
-C {devices/lab_pin.sym} 1500 370 0 0 {name=l58 lab=OUTB}
-C {devices/lab_pin.sym} 1560 370 0 0 {name=l59 lab=OUTD}
-N 1020 430 1080 430 {lab=VSS}
-N 1080 430 1140 430 {lab=VSS}
-N 1140 430 1200 430 {lab=VSS}
-N 1200 430 1260 430 {lab=VSS}
-N 1260 430 1320 430 {lab=VSS}
-N 1320 430 1380 430 {lab=VSS}
-N 1380 430 1440 430 {lab=VSS}
-N 1440 430 1500 430 {lab=VSS}
-N 1500 430 1560 430 {lab=VSS}
-C {devices/lab_pin.sym} 1020 430 0 0 {name=l60 lab=VSS}
 T {bypass} 560 470 0 0 0.3 0.3 {}
 T {as the steering switches: each side's copy goes
 straight into its input pin while its resistor is idle} 640 470 0 0 0.2 0.2 {}
