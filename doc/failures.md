@@ -126,7 +126,7 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **Supply probes stopped the dc testbench.** With paisa_mod_core's six block supplies fed from the one VDD source through 0 V probes, KLU stopped on too small a time step at 131.9 ns of the power-up, while the bias block was starting (`signoff sim` of the dc testbench cut to 300 ns, tt). The probes reversed stopped at the same instant, five probes at 132.9 ns, and `rshunt = 1e12` at 146.4 ns, while the DAC probe alone or the four analog probes alone ran through, and so did the sparse solver, about 20% slower. Each block supply now has its own copy of the VDD ramp, the total is the sum of the seven supplies, and the cut deck runs through.
 
-**Extraction slowed the drawn comparator.** The first layout ran every net's track out to spine bands at the cell's two edges, which put 37 fF on each preamplifier output (A, B), 35 to 40 fF on C, O1 and OUT and 83 fF on OUTB, against the schematic's 2 fF estimates. The hysteresis testbench at tt read a step delay of 4.87 ns against 1.35 ns on the schematic without those loads, and three output crossings on one ramp. The spines now run over the rows, next to the devices, tracks and spines sit at a 1.2 µm pitch, a VDD track separates A from B, and the preamplifier shares its row with the second stage's and the inverters' NMOS next to the PMOS island. A and B carry 20 and 23 fF, and the extracted comparator reads 2.67, 3.23 and 2.23 ns at tt, slow and fast with one crossing per ramp, against 1.35, 1.61 and 1.10 ns on the schematic with its estimated loads removed (`signoff sim signoff/paisa_comp.toml hyst`, with and without `--schematic`). The rest is the preamplifier's low output conductance with the cross-coupled load at α = 0.85, which makes its outputs slow for any added capacitance.
+**Extraction slowed the drawn comparator.** The first layout ran every net's track out to spine bands at the cell's two edges, which put 37 fF on each preamplifier output (A, B), 35 to 40 fF on C, O1 and OUT and 83 fF on OUTB, against the schematic's 2 fF estimates. The hysteresis testbench at tt read a step delay of 4.87 ns against 1.35 ns on the schematic without those loads, and three output crossings on one ramp. The spines now run over the rows, next to the devices, tracks and spines sit at a 1.2 µm pitch, a VDD track separates A from B, and the preamplifier shares its row with the second stage's and the inverters' NMOS next to the PMOS island. A and B carry 20 and 23 fF, and the extracted comparator reads 2.67, 3.23 and 2.23 ns at tt, slow and fast with one crossing per ramp, against 1.48, 1.78 and 1.19 ns on the schematic with its 2 fF estimates and 1.35, 1.61 and 1.10 ns without them (`signoff sim signoff/paisa_comp.toml hyst` at each corner, with and without `--schematic`). The rest is the preamplifier's low output conductance with the cross-coupled load at α = 0.85, which makes its outputs slow for any added capacitance.
 
 **The tail's headroom probe changed sign on the extraction.** Magic writes a finger either way round, and the merge took the first finger's orientation, so the merged XMT came out with its source and drain exchanged. The testbench's `vds − vdsat` of XMT then read −591 mV. A merged transistor that takes a schematic device's name now also takes that device's drain and source, with its junction areas and perimeters exchanged to match, and a known-answer test covers both finger orders.
 
