@@ -96,7 +96,8 @@ plots:
 # plots; RUN labels the make check run that left build/signoff/
 datasheet:
 	@test -n "$(RUN)" || (echo 'make datasheet needs RUN="label of the make check run"'; exit 1)
-	$(PYTHON) tools/datasheet.py --run "$(RUN)" build/signoff/paisa build/signoff/paisa_int1
+	$(PYTHON) tools/datasheet.py --run "$(RUN)" build/signoff/paisa build/signoff/paisa_int1 \
+	  build/signoff/paisa_comp build/signoff/paisa_bias build/signoff/paisa_dac
 
 # costs: the run-cost tables of doc/verification.md from the run folders of the last make check
 costs:

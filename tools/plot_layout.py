@@ -1,4 +1,4 @@
-"""Draws doc/paisa_int1_layout.png from the core's GDS with KLayout's layer colours.
+"""Draws a drawn cell's plot for doc/ from its GDS with KLayout's layer colours.
 
 Generated plot: run `make layout-plot` after `make layout`; the PNG is committed, the GDS is not.
 """

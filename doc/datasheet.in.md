@@ -53,8 +53,10 @@ The Source column says where each figure comes from:
 | Source | Meaning |
 |---|---|
 | model | the real-number loop model in Icarus, with its parameters from the block testbenches at the same corner; the logic's testbench also runs around this model |
-| schematic | whole-circuit testbenches in ngspice, with the drawn core extracted in both integrators and every other cell from its schematic (junction areas and estimated wire loads) |
-| extracted | the drawn core alone, extracted from its layout, or the calibration logic after the OpenROAD flow, timed with its extracted parasitics |
+| schematic | a testbench in ngspice with at least one leaf block from its schematic (junction areas, no wire loads) |
+| extracted | a testbench in ngspice with every leaf block extracted from its layout (the first-integrator core in both integrators, the comparator, the bias block and the three DACs), or the calibration logic after the OpenROAD flow, timed with its extracted parasitics |
+
+In the whole-circuit testbenches the parts that are not drawn yet (the integrators' input and reset gates, the calibration path, the sampler and its glue) are kit devices and kit cells from netlists, and the wires between blocks are the floorplan's estimated loads (see Layout).
 
 The whole circuit (`signoff/paisa.toml`):
 
@@ -67,6 +69,21 @@ The drawn core of the first integrator, extracted (`signoff/paisa_int1.toml`):
 
 <!-- generated: characteristics paisa_int1 -->
 <!-- end of generated characteristics paisa_int1 -->
+
+The drawn comparator fed by the drawn bias block, extracted (`signoff/paisa_comp.toml`):
+
+<!-- generated: characteristics paisa_comp -->
+<!-- end of generated characteristics paisa_comp -->
+
+The drawn bias block, extracted, loaded by two drawn comparators (`signoff/paisa_bias.toml`):
+
+<!-- generated: characteristics paisa_bias -->
+<!-- end of generated characteristics paisa_bias -->
+
+The drawn DAC, extracted (`signoff/paisa_dac.toml`):
+
+<!-- generated: characteristics paisa_dac -->
+<!-- end of generated characteristics paisa_dac -->
 
 ## Offset
 
@@ -109,6 +126,37 @@ In the calibration plot the dashed lines are the comparator's trip points from t
 
 ## Layout
 
-The first integrator's core (OTA1 with its CMFB, R1, R1d and the trim array) is drawn by `layout/paisa_int1_core.tcl` and measures 261.5 × 155.3 µm. `make layout-plot` runs `tools/plot_layout.py` on the GDS of `make layout` to write the plot below.
+Every leaf block is drawn by one short Magic Tcl script in `layout/`, which places the kit's devices and draws its own wires. The scripts share their drawing helpers (rectangles, via stacks, tap rings, device placement and ports) through `layout/paisa_draw.tcl`. `make layout` builds each block's GDS, and `make merged` writes its extraction with the parallel fingers merged into one device each, named after the schematic's device, which every testbench simulates.
+
+| Block | Script | Matching |
+|---|---|---|
+| first-integrator core | `paisa_int1_core.tcl` | common-centroid input pair and CMFB pair, interdigitated loads, R and Rd units interleaved between the sides with end dummies, and the trim units of both sides in one common-centroid array inside a dummy ring |
+| comparator | `paisa_comp.tcl` | preamplifier pair (ABBA) and cross-coupled load in common centroid, the tail and its mirror on shared centroids, the two IHYST steering paths mirrored about the centre line with their wires, and the Rin units of both sides interleaved (P N N P P N N P) with end dummies |
+| bias | `paisa_bias.tcl` | MN1 and MN2 (1:4) and MP1 and MP2 in common centroid, the IHYST sources MV, MVO and MVO2 mirrored about one centroid, the cascodes in common centroid about MR, and the two RH strings interleaved with end dummies |
+| DAC | `paisa_dac.tcl` | the YP and YN gates mirrored about the centre line with both references fed on it, and the selp and seln drivers mirrored, the nets that cross the centre line swapping tracks so that both run the same length |
+
+Δ = 2·IHYST·Rin is a ratio of the comparator's Rin to the bias block's RH, so both are drawn from the same unit (res_high_po_1p41, l = 36 µm) with vertical bodies.
+
+The floorplan below places the blocks as a top level would, so that the lengths of the wires between them set the loads that stay estimated. `make floorplan` runs `tools/floorplan.py` on `layout/floorplan.toml`, with the drawn blocks' sizes and pins taken from their GDS, and writes the sketch and the tables below. Each wire is its Manhattan length of 0.3 µm metal3 over substrate, from the area and fringe capacitance in Magic's SKY130 technology file, without coupling to its neighbours. These loads stand in `spice/paisa_mod.spice` and in the model's edge testbench.
+
+![Floorplan sketch of the modulator](floorplan.png)
+
+<!-- generated: floorplan -->
+<!-- end of generated floorplan -->
+
+`make layout-plot` runs `tools/plot_layout.py` on each GDS to write the plots below.
 
 ![The drawn core of the first integrator, from the GDS of make layout](paisa_int1_layout.png)
+
+![The drawn comparator, from the GDS of make layout](paisa_comp_layout.png)
+
+![The drawn bias block, from the GDS of make layout](paisa_bias_layout.png)
+
+![The drawn DAC, from the GDS of make layout](paisa_dac_layout.png)
+
+## Drawn blocks against their schematics
+
+The loop model reads the comparator's trip width, offset and delay and the DAC's delay, edge and skew from block testbenches at each corner, and the bias block sets the currents. The table gives each figure from the schematics, with no wire loads, and from the extracted layouts. `make block-figures` runs the model's block testbenches and the start-up testbench once with `--schematic` and takes the extracted figures from the last `make model-corners`, and `tools/block_figures.py` writes `doc/block_figures.json`, from which this table is made.
+
+<!-- generated: block figures -->
+<!-- end of generated block figures -->
