@@ -174,10 +174,11 @@ foreach {sign dx sel sel_b other_b nand_in} {-1 dt selp selp_b seln_b dt 1 dn se
   spine $dx [expr {$sign*2.6}] {B2 B4 C2}
 }
 
-# input complements: inverter for dn, always-on pass gate for dt, which matches its delay
+# input complements: inverter for dn, always-on pass gate for dt, which matches its delay. MNDN is
+# 3 um and MPDT 2 um so that, with the drawn wiring, both sides make alike after BS rises and falls.
 mos XMPDN pfet_01v8 1.0 $logic_pmos_y 1 1 {VDD dn} D down B2 B4
-mos XMNDN nfet_01v8 1.0 $logic_nmos_y 0.5 1 {VSS dn} D up C2 B4
-mos XMPDT pfet_01v8 -1.0 $logic_pmos_y 1 1 {dt D} VSS down B2 B4
+mos XMNDN nfet_01v8 1.0 $logic_nmos_y 3 1 {VSS dn} D up C2 B4
+mos XMPDT pfet_01v8 -1.0 $logic_pmos_y 2 1 {dt D} VSS down B2 B4
 set gate_y [mos XMNDT nfet_01v8 -1.0 $logic_nmos_y 0.5 1 {dt D} - up C2 B4]
 
 # the pass gate's NMOS gate goes left in metal1 to a VDD spine, clear of its PMOS gate's VSS stub

@@ -9,9 +9,12 @@ T {input complements} -200 -560 0 0 0.4 0.4 {}
 T {select latch} 700 -560 0 0 0.4 0.4 {}
 T {drivers} 1520 -560 0 0 0.4 0.4 {}
 T {reference switches} 2100 -560 0 0 0.4 0.4 {}
-T {minimum logic} 20 -420 0 0 0.25 0.25 {}
-T {always-on pass gate,
-matches the inverter delay} -60 60 0 0 0.25 0.25 {}
+T {MNDN at 3 um: with the drawn dn wiring it pulls dn down
+as early as the pass gate pulls dt down, and its low
+threshold meets the slower rising edge of D early} 20 -440 0 0 0.25 0.25 {}
+T {always-on pass gate, matches the inverter delay.
+MPDT at 2 um: only the PMOS takes dt up to the
+full supply, which the NAND's top NMOS needs at slow} -60 60 0 0 0.25 0.25 {}
 T {Cross-coupled, so a side closes only after
 the other side's PMOS gate has gone high.} 700 -520 0 0 0.25 0.25 {}
 T {4 um pull-ups open the
@@ -40,7 +43,7 @@ N -200 -300 0 -300 {}
 N 0 -300 120 -300 {}
 N 120 -300 160 -300 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPDN L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MNDN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MNDN L=0.15 W=3.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 220 -430 220 -460 {}
 N 220 -400 260 -400 {}
 C {devices/lab_pin.sym} 260 -400 0 1 {name=l3 lab=VDD}
@@ -58,7 +61,7 @@ N 220 -300 400 -300 {}
 N 400 -300 480 -300 {}
 C {devices/lab_pin.sym} 480 -300 0 1 {name=l6 lab=dn}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNDT L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 1 {name=MPDT L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 1 {name=MPDT L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 120 -300 120 -60 {}
 N 20 -60 120 -60 {}
 N 120 -60 220 -60 {}
