@@ -13,7 +13,7 @@ import paisa_measure as measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
-STANDARD_CELLS = ["clkbuf_4", "dfxbp_1", "buf_4", "buf_2", "xor2_1"]
+STANDARD_CELLS = ["clkbuf_4", "dfxbp_1", "buf_8", "buf_2", "xor2_1"]
 
 # decks in running order; each echoes NAME_done = 1 as its last line
 RUNS = ["int", "gain", "comp", "edge"]

@@ -82,7 +82,7 @@ xclk CLK VSS VSS VDD_GLUE VDD_GLUE clkb sky130_fd_sc_hd__clkbuf_4
 xff clkb comp VSS VSS VDD_GLUE VDD_GLUE q q_n sky130_fd_sc_hd__dfxbp_1
 
 * bit drivers: DACs and the output pin
-xbsd q VSS VSS VDD_DAC VDD_DAC bsd sky130_fd_sc_hd__buf_4
+xbsd q VSS VSS VDD_DAC VDD_DAC bsd sky130_fd_sc_hd__buf_8
 xbso q VSS VSS VDD_GLUE VDD_GLUE BS sky130_fd_sc_hd__buf_2
 
 * wires between blocks, from the floorplan sketch (metal3 over substrate, no coupling)

@@ -27,7 +27,7 @@ rcomp ncomp comp 50
 * sampler and bit drivers as in the modulator
 xclk clk 0 0 vdd vdd clkb sky130_fd_sc_hd__clkbuf_4
 xff clkb comp 0 0 vdd vdd q q_n sky130_fd_sc_hd__dfxbp_1
-xbsd q 0 0 vdd vdd bsd sky130_fd_sc_hd__buf_4
+xbsd q 0 0 vdd vdd bsd sky130_fd_sc_hd__buf_8
 xbso q 0 0 vdd vdd bs sky130_fd_sc_hd__buf_2
 xload clk bs 0 0 vdd vdd lq lqn sky130_fd_sc_hd__dfxbp_1
 cbs bs 0 20f
