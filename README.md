@@ -2,7 +2,7 @@
 
 PAISA is a self-calibrating, fully differential, second-order continuous-time pulse-width sigma-delta modulator in SKY130 at 1.8 V. It is the baseband ADC of one I or Q channel of a sub-GHz IoT receiver, aimed at 58 dB SNDR in a 250 kHz band. A comparator with hysteresis Δ and a flip-flop clocked at fs = 64 MHz take the place of a multibit quantiser, so one single-bit DAC per integrator is enough and the integrators only track fmax = w2·Vs/(2Δ) = 8 MHz. At power-up a binary search sets a 5-bit trim of both integrating capacitors, which recentres R2C2 against Δ.
 
-Release 0.2 closes the corners and mismatch on transistors and draws the first integrator's core (OTA1 with its CMFB, R1, R1d and the trim array), which every whole-circuit testbench simulates extracted, in both integrators. Release 0.3 adds a real-number SystemVerilog model of the loop (`model/paisa_loop.sv`), whose 25 parameters come from short block runs at the same corner, the calibration logic's testbench around that model, the logic's OpenROAD flow and the datasheet (`doc/datasheet.md`). Release 0.3 also brings CI back within its time: the core is simulated from its extraction with parallel fingers merged, the model's idle agreement has a testbench of its own, and `doc/verification.md` gives the cost of every run. The design follows the reference paper "Continuous-Time Sigma-Delta Modulator with an embedded Pulse Width Modulation" (Colodro, Laguna, Barrera, Torralba), section III.
+Release 0.2 closes the corners and mismatch on transistors and draws the first integrator's core (OTA1 with its CMFB, R1, R1d and the trim array), which every whole-circuit testbench simulates extracted, in both integrators. Release 0.3 adds a real-number SystemVerilog model of the loop (`model/paisa_loop.sv`), whose 25 parameters come from short block runs at the same corner, the calibration logic's testbench around that model, the logic's OpenROAD flow and the datasheet (`doc/datasheet.md`). Release 0.3 also brings CI back within its time: the core is simulated from its extraction with parallel fingers merged, the model's idle agreement has a testbench of its own, and `doc/verification.md` gives the cost of every run. Release 0.4 draws the comparator, the bias block and the feedback DAC (`layout/paisa_comp.tcl`, `layout/paisa_bias.tcl`, `layout/paisa_dac.tcl`, with the drawing helpers that every script sources in `layout/paisa_draw.tcl`), so every whole-circuit testbench now simulates all four leaf blocks from their merged extractions. The wire loads between blocks come from a floorplan sketch (`layout/floorplan.toml`, `doc/floorplan.png`), and the datasheet compares the figures that the model reads on the schematics and on the extractions. The design follows the reference paper "Continuous-Time Sigma-Delta Modulator with an embedded Pulse Width Modulation" (Colodro, Laguna, Barrera, Torralba), section III.
 
 ## Block diagram
 
@@ -105,9 +105,9 @@ These figures come from one run of `.ci/run` on a clean clone of commit 0ce95da 
 
 `make logic` runs the calibration logic's testbench in Icarus around the loop model, once with each corner's parameters from `model/corners/`, over target codes 0 to 31 with v2 starting at either rail, and the reset test. `make model-corners` rewrites those parameter files from the block runs at tt, slow and fast (`python/paisa_params.py` and the decks in `model/decks/`). `make flow` takes the calibration logic through the kit's OpenROAD flow on sky130hd and prints its routing violations, its setup and hold slack at the slow and fast Liberty with a 5% derate, and its power at 64 MHz at the typical Liberty (`flow/power.tcl`, which sets the activity). `make spectrum` runs the modulator at tt with a −6 dBFS tone over 8192 sampler cycles after calibration, outside CI (two to three hours), and copies its spectrum to `doc/spectrum_transistor.png`.
 
-`make check` runs the Python and logic tests and then `signoff run` on every configuration in `signoff/`, side by side, and prints the pending list. The configurations are `paisa.toml` (the whole circuit, with the locked rows), `paisa_int1.toml` (the drawn core: DRC, LVS, extraction and OTA1's loop) and `paisa_crossings.toml` (the calibration at three crossings of the specification's ranges). After it, `make costs` rewrites the tables of `doc/verification.md` from its run folders.
+`make check` runs the Python and logic tests and then `signoff run` on every configuration in `signoff/`, side by side, and prints the pending list. The configurations are `paisa.toml` (the whole circuit, with the locked rows), `paisa_crossings.toml` (the calibration at three crossings of the specification's ranges) and one for each drawn block, which holds its DRC, LVS, extraction and own rows: `paisa_int1.toml` (the core and OTA1's loop), `paisa_comp.toml` (the hysteresis of the comparator fed by the bias), `paisa_bias.toml` (the bias block's start-up) and `paisa_dac.toml` (the DAC's on-resistance). After it, `make costs` rewrites the tables of `doc/verification.md` from its run folders.
 
-`make layout` builds the core's GDS under `build/layout/`, `make merged` writes its extraction with parallel fingers merged and shorted dummies left out (`python/paisa_merge.py`), which every configuration simulates, and `make layout-plot` redraws `doc/paisa_int1_layout.png` from it. `make crossings` runs each block's testbench at the crossings outside CI and rewrites the table in `doc/crossings.md`.
+`make layout` builds the GDS of every drawn block under `build/layout/`, `make merged` writes each extraction with parallel fingers merged and shorted dummies left out (`python/paisa_merge.py`), which every configuration simulates, and `make layout-plot` redraws the layout plots in `doc/` from the GDS. `make floorplan` places the drawn blocks as `layout/floorplan.toml` says and writes the wire lengths and loads between them to `doc/floorplan.json` and `doc/floorplan.png`. `make block-figures RUN=...`, after `make model-corners`, runs the block decks on the schematics and writes the schematic and extracted figures side by side to `doc/block_figures.json` for the datasheet. `make crossings` runs each block's testbench at the crossings outside CI and rewrites the table in `doc/crossings.md`.
 
 The project needs these tools on the path: `signoff` (the sign-off command, which judges every row of the specification), ngspice 45 with XSPICE and d_cosim, Verilator with ngspice's `vlnggen`, Icarus Verilog, Yosys with `read_slang`, OpenROAD with its flow scripts under `$FLOW_HOME`, xschem, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`, for the layout plot) and the SKY130 PDK under `$PDK_ROOT`. Python 3 needs NumPy, pytest and Matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items that stand in `signoff/pending`, each with its reason.
 
@@ -116,7 +116,7 @@ The project needs these tools on the path: `signoff` (the sign-off command, whic
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells and their symbols |
-| `layout/` | the Magic script of the drawn core |
+| `layout/` | the Magic script of each drawn block, their shared drawing helpers and the floorplan sketch |
 | `spice/` | integrator, calibration path and modulator |
 | `rtl/` | calibration logic and its d_cosim wrapper |
 | `model/` | the loop model, its testbenches, the block decks that give its parameters, and the parameters at each corner |
@@ -125,5 +125,5 @@ The project needs these tools on the path: `signoff` (the sign-off command, whic
 | `python/` | measurements run after the testbenches, the model and logic benches, and the `make sim` and `make spectrum` figures |
 | `tests/` | measurement tests, logic testbenches, planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tools/` | generators of the layout plot, the crossings table and the results table |
+| `tools/` | generators of the layout plots, the floorplan, the block figures, the datasheet, the crossings table, the results table and the run costs |
 | `doc/` | datasheet, design review table, the record of design failures, the crossings, the verification notes with the cost of every run, and the plots |

@@ -1,6 +1,6 @@
 # Verification
 
-Every landing runs `.ci/run`, which installs what the checks need and runs `make check`. That target builds the leaf netlists, the co-simulation library, the core's layout and its merged extraction, runs the Python tests and the logic testbench in Icarus (`make test`), and then runs `signoff run` on the three configurations side by side: `paisa` (the whole circuit and every locked row) with all cores, and `paisa_int1` (the drawn core) and `paisa_crossings` (the calibration at three crossings) with two jobs each. The last step prints the pending list.
+Every landing runs `.ci/run`, which installs what the checks need and runs `make check`. That target builds the leaf netlists, the co-simulation library, the drawn blocks' layouts and their merged extractions, runs the Python tests and the logic testbench in Icarus (`make test`), and then runs `signoff run` on the six configurations side by side: `paisa` (the whole circuit and every locked row) with all cores, and `paisa_crossings` (the calibration at three crossings) and the four drawn blocks' own configurations with two jobs each. The last step prints the pending list.
 
 ## What each configuration runs
 
@@ -17,6 +17,9 @@ Every landing runs `.ci/run`, which installs what the checks need and runs `make
 | paisa | faults | as their rows | | ota_miller_cap (stability), decision_early (logic), rcal_stub (model) |
 | paisa_int1 | stability | tt, slow, fast | 1 each | the drawn core extracted, and the layout fault |
 | paisa_crossings | cal | three crossings | 1 each | the whole modulator |
+| paisa_comp | hyst | tt, slow, fast | 20 seeds each | the drawn comparator fed by the drawn bias, both extracted, with their DRC and LVS |
+| paisa_bias | startup | tt, slow, fast | 1 each | the drawn bias loaded by two drawn comparators, both extracted, with their DRC and LVS |
+| paisa_dac | dac | tt, slow, fast | 1 each | the drawn DAC extracted, with its DRC and LVS |
 
 The whole-loop runs (cal, dc, agreement and the crossings' cal) take nearly all of the time. A whole-loop clock cycle costs 90 to 130 timepoints, because every comparator decision and clock edge forces small steps, and each timepoint solves the full modulator.
 
