@@ -368,3 +368,73 @@ A reader who had no part in release 0.3 ran ``.ci/run`` on a clean clone of it, 
      - minor
      - ``paisa_mod_core`` has one supply pin per block group, which ``paisa_mod`` joins at VDD. The dc testbench feeds each from its own copy of the VDD ramp and prints the power of each. The flow reports the calibration logic's power at the typical Liberty and 64 MHz.
      - dc at tt in ``make check``: bias 0.258, first integrator 1.019, second integrator 0.956, comparator 0.305, DAC drivers 0.006, sampler and glue 0.006 mW, total 2.552 mW; flow: 0.317 mW for the logic
+
+Layout review of the comparator, bias and DAC
+---------------------------------------------
+
+A reader who had no part in them read the layout scripts of the comparator, the bias block and the DAC and their drawing helpers line by line against the three schematics. Centroids and mirror distances were computed from the placements in the cells that Magic writes, and wire capacitances from Magic's extraction, summed per net. The hysteresis testbench ran at fast on the extracted comparator fed by the extracted bias block, once more with the schematics, and twice on copies of the extracted run's deck with one coupling moved to ground. The comparator's configuration gives the hysteresis row no mismatch samples, so its default is one nominal run and there are no per-seed results. Signoff's full DRC, the whole loop and the seeded runs of the whole-circuit configuration were not run. Every cell matched its schematic uniquely in the extraction that ``make merged`` takes, and Magic's own DRC count is 0 for all three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - The comparator's Rin row sits 3.65 µm left of the cell's centre line, at x = 24.57 µm against 28.22 µm, because ``row_width`` adds the 0.7 µm device gap after each resistor unit while the placement loop steps the units by 2.6 µm only. The INP and GP spines are therefore nearer the row than the INN and GN spines, and the N side's tracks are longer. INN carries 17.45 fF of wire against 15.75 fF on INP. Within the row the interleave holds, and the P and N units share one centroid.
+     - minor
+     - Proposed, not made yet: count a resistor unit as 2.6 µm with no gap in ``row_width``, so that the row centres on the spines' centre line and INN and GN mirror INP and GP.
+     - centroids from the placements in the comparator's cell; wire capacitance per net from Magic's extraction
+   * - L2
+     - The preamplifier's ABBA group (M1 M2 M2 M1) has one centroid, but it sits at x = 20.73 µm, 7.5 µm left of the centre line, because its row also holds M10, M11 and the inverters' NMOS and is centred as a whole. The A and B spines stand 2.4 µm either side of the centre line, so B's and GN's tracks in that row are longer than A's and GP's. A carries 20.49 fF of wire and B 23.05 fF, GP 24.29 fF and GN 27.21 fF. With Rin at about 8.6 kΩ (Δ/2 over the 17.5 µA copy), the extra 2.9 fF on GN delays that side by about 25 ps. This is an estimate and was not simulated.
+     - minor
+     - Proposed, not made yet: order the row so that the ABBA group's centre falls on the centre line, with M10 and M11 on one side and the inverters' NMOS on the other.
+     - as L1
+   * - L3
+     - B's metal4 spine runs beside O1's at 1.2 µm (2.46 fF) and A's beside C's (2.49 fF). The spines mirror each other, but the nets do not. C is the quiet diode node of M10, while O1 swings rail to rail with gain from B, so only B carries this Miller load.
+     - minor
+     - Proposed, not made yet: place a supply spine between B and O1 and between A and C, or move O1 and C out beside the OUTB and OUTD spines. The gain is small, and the trip points do not move.
+     - the extracted hyst deck at fast, copied and run in ngspice with the B to O1 coupling moved to ground. Delay 2.139 ns against 2.301 ns (fall 2.103 against 2.270 ns), Δ 298.16 against 298.33 mV, offset 1.21 against 1.22 mV. With A to C moved as well, 2.123 ns
+   * - L4
+     - The steering switches couple unequally into the two gate nodes. GN sees 3.77 fF to OUTB and 0.28 fF to OUTD, while GP sees 2.86 fF to OUTD and 0.59 fF to OUTB. The split row itself is mirror-exact (IHYSTP and IHYSTN carry 14.07 and 13.74 fF, and their couplings to OUTB and OUTD are equal in pairs), so the difference comes from the GP and GN tracks outside it (L1, L2). When OUTB and OUTD move in opposite directions, the kick that K1 dealt with is therefore 3.49 fC per volt on GN against 2.27 fC per volt on GP, and the dummy switches cancel only the devices' share.
+     - minor
+     - The fixes of L1 and L2 take most of it. The run shows one crossing per trip at fast.
+     - hyst at fast: ``chatter_max`` 1
+   * - L5
+     - The second stage's pairs sit side by side, M8 and M9 2.27 µm apart, and M10 and M11 likewise, with dummies only at the row ends. Their mismatch reaches the input divided by the preamplifier's gain.
+     - minor
+     - None. These pairs are not in the release's matching list, and their share of the offset was not estimated.
+     - centroids from the placements
+   * - L6
+     - Checked in the comparator with no fault found. MT and MB share the centroid (28.22, 25.10) µm over two rows. M1 and M2 share x = 20.725 µm, and M3, M4, M5 and M6 share x = 28.22 µm. The Rin units run P N N P P N N P between two substrate-tied dummies, with both sides at x = 24.57 µm. In the split row MBP and MBN, MDP and MDN, and MSW1 and MSW2 stand 4.075, 2.445 and 0.815 µm either side of the centre line, with drains and sources swapped on the right, and each pair's gate nets are twins. Each row ends in dummies, each island has its own tap ring, and every device has the schematic's W, L and fingers.
+     - none
+     - None needed.
+     - centroids from the placements; Magic's extraction against the schematic netlist
+   * - L7
+     - In the bias block the output mirrors stand off MP1's centroid (x = 82.63 µm). MO1 is 11.74 µm left of it, MO2 11.74 µm right and MO3 18.96 µm right, so a gradient along the row moves IOTA1 and IOTA2 in opposite directions and ICOMP further.
+     - minor
+     - Proposed, not made yet: split MO1, MO2 and MO3 into pieces placed about MP1's centroid. These copies are not in the release's matching list, and the size of the error was not estimated.
+     - centroids from the placements in the bias block's cell
+   * - L8
+     - RB's outer dummy, and the dummy it shares with the RH row, are 36 µm units beside RB's 12 µm units.
+     - minor
+     - Proposed, not made yet: draw RB's end dummies at 12 µm. RB sets only the beta multiplier's current, which no matched ratio depends on.
+     - layout script read line by line
+   * - L9
+     - Checked in the bias block with no fault found. MP1 and MP2 share x = 82.63 µm and MN1 and MN2 x = 94.70 µm. MV, MVO and MVO2 share x = 58.41 µm, and MVC, MVC2 and MR x = 92.305 µm. The two RH strings interleave A B B A over sixteen units, both at x = 28.1 µm, with a dummy at each end. RH and Rin are one generated cell, res_high_po_1p41 at L = 36 µm, unrotated and at the same 2.6 µm pitch in both blocks. IHYSTP and IHYSTN carry 29.19 and 28.56 fF of wire.
+     - none
+     - None needed.
+     - as L7, and the cell names in both blocks' layouts
+   * - L10
+     - Checked in the DAC with no fault found. The transmission gates, NANDs and drivers of the two sides stand at mirrored places about x = 10.1 µm, both references are fed on the centre line, and selp and seln, and selp_b and seln_b, change tracks at the centre. YP and YN both carry 21.20 fF of wire, selp and seln 13.62 and 13.64 fF, selp_b and seln_b 27.02 and 26.95 fF, and dt and dn 8.01 and 7.79 fF.
+     - none
+     - None needed.
+     - centroids from the placements; Magic's extraction of the DAC
+   * - L11
+     - The hysteresis testbench on the extracted comparator and bias block at fast, for the record. Δ is 298.33 mV (298.92 mV with the schematics), the offset 1.22 mV (1.73 mV), the delay 2.301 ns rising and 2.270 ns falling (1.087 and 1.105 ns), and each trip gives one crossing. Δ reads 297.72 and 298.19 mV at common modes of −50 and +50 mV, a change of 0.20%. The input step is 0.043 µA, the tail and cascode headroom 37.8 mV (31.0 mV with the schematics) and the copies' headroom 250.2 mV.
+     - none
+     - The layout adds no offset. The delay had already been recorded as doubled by the wiring, and L3 takes 0.16 ns of it.
+     - ``signoff sim signoff/paisa_comp.toml hyst --corner fast`` (one nominal run, since the row has no samples), and the same with ``--schematic``
