@@ -156,6 +156,8 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **Idle toggle rate of the model, attempt 3.** The model's idle run left the transistors' bits after 16 cycles at slow and after 28 at tt, where the two rates agreed only because both loops happened to settle into orbits with the same count. Started from other states the model at slow toggles 58 to 66 times in 400 cycles, so the row holds only if the model follows the transistors' own orbit. Three terms were missing, all of them at every corner. The current of a 100 kΩ poly resistor reaches its summing node behind the far end, by the poly's own capacitance: the edge deck, which now senses the current into DAC1's held ends, reads 1.02, 1.34 and 0.73 ns at tt, slow and fast, and the transistors' v1 turned about 1.7 ns later after each DAC step than the model's at slow. The DAC's far end steps later after BS rises than after it falls, by 0.093, 0.137 and 0.066 ns, which the model's one delay averaged away. Left out at slow, it moved v1 by 1.3 mV each period against the transistors, v2 drifted 3.5 mV a period, and the 34th cycle ended a run of seven ones one cycle early. Last, the model set each OTA's ideal output equal to its output at the window's start, which put v1 10 mV off within a cycle. The model now reads `res_delay_ns` and `dac_skew_ns` from the edge deck, delays the DAC steps and v1 into R2 by the resistor's delay, and starts from the transistors' slopes as well. With these the agreement testbench reads 0.1529 against 0.1529 at tt, 0.1504 against 0.1504 at slow and 0.1579 against 0.1579 at fast (schematic cells, drawn core extracted, model at the same corner). The bits differ in 19 of the 400 cycles at slow, 47 at fast and 81 at tt, whose second cycle is a near tie of the comparator against the clock edge. These runs are `signoff sim signoff/paisa.toml agreement --corner tt` (and slow, fast) and `signoff sim signoff/paisa.toml model --corner tt,slow,fast`. The extra loop delay takes the model's SNDR from 62.90, 62.14 and 62.82 dB to 59.50, 59.75 and 61.40 dB at tt, slow and fast. The row leaves the pending list.
 
+**Idle toggle rate with the drawn blocks, attempt 1 of release 0.4.** With the comparator, the bias and the DAC extracted in the loop, the agreement testbench reads 1.56, 5.17 and 0% at tt, slow and fast (`signoff sim signoff/paisa.toml agreement --corner tt,slow,fast`), so the row is missed at slow. There the model follows the transistors' bits for 38 cycles and then ends a run of ones one cycle late. Traced cycle by cycle from the same state, the transistors' v1 turns 0.45 to 0.8 ns later after each DAC step than the model's, and the model's v2 drifts by about 1 mV a cycle against theirs. With the bit line, DAC1's far end and the sampler saved in the loop, DAC1's far end steps 1.453 and 1.468 ns after the clock for a rising and a falling bit, against 1.441 and 1.476 ns in the edge deck, so the sampler and the DAC are modelled right and the missing delay lies between DAC1's far end and v1. The comparator's rising and falling delays differ by 0.116 ns at slow, and giving the model that split changed none of its 400 bits. The model follows the transistors for 90 to 106 cycles when 0.35 to 0.45 ns is added to its DAC delay, which is not a measured figure and is not taken into the model. The comparator also kicks v2 by 5 to 13 mV about 2 ns after each trip, when the steering switches move the charge of the IHYST node, which the model has no term for either. The floorplan's wire loads on v1, v2 and the second integrator's summing nodes, added to the model's integrator deck, left the slow figure at 5.17%. The row stands in the pending list with these figures.
+
 **The spectrum run's post-processing looked in the wrong folder.** `python/paisa_spectrum.py` opened its waveform file in the folder it started in, which is the project's, so the first `make spectrum` finished its 146-minute transient and then stopped with no figure. It now changes to the run folder first, as the other post scripts read theirs, and it was run again on the same waveforms.
 
 **A shorter dc testbench moved the DC error.** Starting the dc levels at 4.8 µs instead of 6 µs, to save about 77 cycles a run, moved the DC error from 0.395, 0.093 and 1.122% FS to 0.895, 1.093 and 1.378% FS at tt, slow and fast in a clean-clone run, while the cal testbench shortened in the same way kept its figures. The mean over a 400-cycle window carries the integrators' states at its two ends, so it moves by about a percent of full scale with the loop's phase when the level starts. The levels start at 6 µs again.
