@@ -101,3 +101,23 @@ proc pin {name layer x0 y0 x1 y1} {
   label $name c $layer
   port make
 }
+
+# a MOS of nf fingers with its left edge at x, gate contacts joined below the fingers
+# Returns its width and its terminal points: each source and drain strip up, the gate bar down.
+proc fingers {model name x y w l nf d g s} {
+  set pitch [expr {$l + 0.29}]
+  set width [expr {$nf*$pitch + 0.29}]
+  set xc [expr {$x + $width/2}]
+  place $model $name $xc $y w $w l $l nf $nf guard 0
+  set points {}
+  for {set k 0} {$k <= $nf} {incr k} {
+    set xs [expr {$xc + ($k - $nf/2.0)*$pitch}]
+    lappend points [list [expr {$k % 2 ? $d : $s}] $xs $y up]
+  }
+  set gate_y [expr {$y - $w/2.0 - 0.275}]
+  set first [expr {$xc - ($nf-1)/2.0*$pitch}]
+  set last [expr {$xc + ($nf-1)/2.0*$pitch}]
+  r metal1 [expr {$first - $l/2 + 0.02}] [expr {$gate_y - 0.115}] [expr {$last + $l/2 - 0.02}] [expr {$gate_y + 0.115}]
+  lappend points [list $g $first [expr {$gate_y - 0.2}] down]
+  return [list $width $points]
+}

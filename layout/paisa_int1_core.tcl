@@ -253,21 +253,8 @@ foreach {kind rows} $ota_islands {
         continue
       }
       lassign [piece $units $i $supply] model w l nf d g s
-      set pitch [expr {$l + 0.29}]
-      set width [expr {$nf*$pitch + 0.29}]
-      set xc [expr {$x + $width/2}]
-      place $model ${unit}_$count $xc $y w $w l $l nf $nf guard 0
-      for {set k 0} {$k <= $nf} {incr k} {
-        set xs [expr {$xc + ($k - $nf/2.0)*$pitch}]
-        lappend points [list [expr {$k % 2 ? $d : $s}] $xs $y up]
-      }
-
-      # gate contacts joined below the fingers
-      set gate_y [expr {$y - $w/2.0 - 0.275}]
-      set first [expr {$xc - ($nf-1)/2.0*$pitch}]
-      set last [expr {$xc + ($nf-1)/2.0*$pitch}]
-      r metal1 [expr {$first - $l/2 + 0.02}] [expr {$gate_y - 0.115}] [expr {$last + $l/2 - 0.02}] [expr {$gate_y + 0.115}]
-      lappend points [list $g $first [expr {$gate_y - 0.2}] down]
+      lassign [fingers $model ${unit}_$count $x $y $w $l $nf $d $g $s] width piece
+      lappend points {*}$piece
       set x [expr {$x + $width + 1.2}]
     }
     lappend strips [expr {$y + $hh + 0.3}]
