@@ -46,236 +46,257 @@ Release 0.3's CI (commit 722e717) was not run again on this machine. Its cal tes
 
 | Configuration | Phase | Runs | Span (min) | Longest run | Longest run (min) | Wall, sum (min) |
 |---|---|---|---|---|---|---|
-| paisa | spec | 158 | 70.0 | dc slow | 43.0 | 474.3 |
-| paisa | faults/decision_early | 1 | 1.2 | logic tt | 1.2 | 1.2 |
-| paisa | faults/ota_miller_cap | 3 | 0.6 | stability slow | 0.3 | 1.0 |
-| paisa | faults/rcal_stub | 3 | 4.6 | model slow | 2.4 | 7.1 |
-| paisa_crossings | spec | 3 | 26.0 | cal rc_low_cold | 15.7 | 41.7 |
-| paisa_int1 | spec | 3 | 2.0 | stability slow | 1.4 | 3.3 |
+| paisa | spec | 158 | 30.0 | dc slow | 18.9 | 206.9 |
+| paisa | faults/decision_early | 1 | 0.6 | logic tt | 0.6 | 0.6 |
+| paisa | faults/ota_miller_cap | 3 | 0.3 | stability slow | 0.2 | 0.5 |
+| paisa | faults/rcal_stub | 3 | 2.6 | model slow | 1.3 | 3.9 |
+| paisa_bias | spec | 3 | 1.0 | startup slow | 0.7 | 1.7 |
+| paisa_comp | spec | 3 | 2.3 | hyst tt | 1.4 | 3.7 |
+| paisa_crossings | spec | 3 | 11.1 | cal rc_low_cold | 7.1 | 18.2 |
+| paisa_dac | spec | 3 | 0.3 | dac slow | 0.3 | 0.6 |
+| paisa_int1 | spec | 3 | 0.8 | stability slow | 0.5 | 1.2 |
 
 ### Testbenches
 
 | Configuration | Phase | Testbench | Corner | Runs | Wall, longest (min) | Wall, sum (min) | ngspice time, sum (min) | Timepoints, sum | ngspice time per timepoint (ms) |
 |---|---|---|---|---|---|---|---|---|---|
-| paisa | spec | agreement | fast | 1 | 18.0 | 18.0 | 16.5 | 89379 | 11.1 |
-| paisa | spec | agreement | slow | 1 | 21.0 | 21.0 | 19.5 | 101803 | 11.5 |
-| paisa | spec | agreement | tt | 1 | 19.1 | 19.1 | 17.7 | 97227 | 10.9 |
-| paisa | spec | cal | fast | 5 | 11.3 | 54.5 | 54.3 | 246567 | 13.2 |
-| paisa | spec | cal | slow | 5 | 14.1 | 68.3 | 68.0 | 269141 | 15.2 |
-| paisa | spec | cal | tt | 5 | 15.0 | 69.5 | 69.1 | 259384 | 16.0 |
-| paisa | spec | dac | fast | 1 | 0.2 | 0.2 |  |  |  |
+| paisa | spec | agreement | fast | 1 | 7.1 | 7.1 | 6.3 | 90327 | 4.2 |
+| paisa | spec | agreement | slow | 1 | 8.4 | 8.4 | 7.5 | 102597 | 4.4 |
+| paisa | spec | agreement | tt | 1 | 8.2 | 8.2 | 7.4 | 98766 | 4.5 |
+| paisa | spec | cal | fast | 5 | 4.2 | 19.7 | 19.6 | 248492 | 4.7 |
+| paisa | spec | cal | slow | 5 | 5.6 | 27.4 | 27.3 | 268712 | 6.1 |
+| paisa | spec | cal | tt | 5 | 6.5 | 30.0 | 29.7 | 258178 | 6.9 |
+| paisa | spec | dac | fast | 1 | 0.1 | 0.1 |  |  |  |
 | paisa | spec | dac | slow | 1 | 0.1 | 0.1 |  |  |  |
-| paisa | spec | dac | tt | 1 | 0.2 | 0.2 |  |  |  |
-| paisa | spec | dc | fast | 1 | 39.3 | 39.3 | 39.3 | 156348 | 15.1 |
-| paisa | spec | dc | slow | 1 | 43.0 | 43.0 | 43.0 | 171861 | 15.0 |
-| paisa | spec | dc | tt | 1 | 42.9 | 42.9 | 42.8 | 167227 | 15.4 |
-| paisa | spec | flow | tt | 1 | 2.9 | 2.9 |  |  |  |
-| paisa | spec | hyst | fast | 20 | 1.6 | 25.3 | 9.3 | 741418 | 0.7 |
-| paisa | spec | hyst | slow | 20 | 1.5 | 22.8 | 8.6 | 741302 | 0.7 |
-| paisa | spec | hyst | tt | 20 | 1.4 | 23.5 | 8.5 | 741302 | 0.7 |
+| paisa | spec | dac | tt | 1 | 0.1 | 0.1 |  |  |  |
+| paisa | spec | dc | fast | 1 | 16.6 | 16.6 | 16.5 | 166238 | 6.0 |
+| paisa | spec | dc | slow | 1 | 18.9 | 18.9 | 18.8 | 183719 | 6.2 |
+| paisa | spec | dc | tt | 1 | 17.2 | 17.2 | 17.1 | 178700 | 5.7 |
+| paisa | spec | flow | tt | 1 | 1.3 | 1.3 |  |  |  |
+| paisa | spec | hyst | fast | 20 | 0.9 | 13.1 | 4.5 | 741300 | 0.4 |
+| paisa | spec | hyst | slow | 20 | 0.8 | 13.3 | 4.8 | 741300 | 0.4 |
+| paisa | spec | hyst | tt | 20 | 0.9 | 15.0 | 5.5 | 741300 | 0.4 |
 | paisa | spec | inpath | fast | 1 | 0.1 | 0.1 |  |  |  |
-| paisa | spec | inpath | slow | 1 | 0.1 | 0.1 |  |  |  |
+| paisa | spec | inpath | slow | 1 | 0.0 | 0.0 |  |  |  |
 | paisa | spec | inpath | tt | 1 | 0.1 | 0.1 |  |  |  |
-| paisa | spec | logic | tt | 1 | 1.3 | 1.3 |  |  |  |
-| paisa | spec | model | fast | 1 | 2.9 | 2.9 |  |  |  |
-| paisa | spec | model | slow | 1 | 3.1 | 3.1 |  |  |  |
-| paisa | spec | model | tt | 1 | 3.1 | 3.1 |  |  |  |
-| paisa | spec | offset | fast | 20 | 0.2 | 3.1 |  |  |  |
-| paisa | spec | offset | slow | 20 | 0.2 | 3.6 |  |  |  |
-| paisa | spec | offset | tt | 20 | 0.2 | 3.8 |  |  |  |
-| paisa | spec | stability | fast | 1 | 0.5 | 0.5 |  |  |  |
-| paisa | spec | stability | slow | 1 | 0.4 | 0.4 |  |  |  |
-| paisa | spec | stability | tt | 1 | 0.3 | 0.3 |  |  |  |
-| paisa | spec | startup | fast | 1 | 0.4 | 0.4 | 0.3 | 26023 | 0.8 |
-| paisa | spec | startup | slow | 1 | 0.5 | 0.5 | 0.5 | 26031 | 1.1 |
-| paisa | spec | startup | tt | 1 | 0.4 | 0.4 | 0.4 | 26029 | 0.9 |
-| paisa | faults/decision_early | logic | tt | 1 | 1.2 | 1.2 |  |  |  |
-| paisa | faults/ota_miller_cap | stability | fast | 1 | 0.3 | 0.3 |  |  |  |
-| paisa | faults/ota_miller_cap | stability | slow | 1 | 0.3 | 0.3 |  |  |  |
-| paisa | faults/ota_miller_cap | stability | tt | 1 | 0.3 | 0.3 |  |  |  |
-| paisa | faults/rcal_stub | model | fast | 1 | 2.3 | 2.3 |  |  |  |
-| paisa | faults/rcal_stub | model | slow | 1 | 2.4 | 2.4 |  |  |  |
-| paisa | faults/rcal_stub | model | tt | 1 | 2.3 | 2.3 |  |  |  |
-| paisa_crossings | spec | cal | fast_hot_low_supply | 1 | 12.4 | 12.4 | 12.3 | 48972 | 15.1 |
-| paisa_crossings | spec | cal | rc_high_hot | 1 | 13.6 | 13.6 | 13.5 | 48039 | 16.9 |
-| paisa_crossings | spec | cal | rc_low_cold | 1 | 15.7 | 15.7 | 15.7 | 53720 | 17.5 |
-| paisa_int1 | spec | stability | fast | 1 | 0.7 | 0.7 |  |  |  |
-| paisa_int1 | spec | stability | slow | 1 | 1.4 | 1.4 |  |  |  |
-| paisa_int1 | spec | stability | tt | 1 | 1.2 | 1.2 |  |  |  |
+| paisa | spec | logic | tt | 1 | 0.5 | 0.5 |  |  |  |
+| paisa | spec | model | fast | 1 | 1.4 | 1.4 |  |  |  |
+| paisa | spec | model | slow | 1 | 1.4 | 1.4 |  |  |  |
+| paisa | spec | model | tt | 1 | 1.4 | 1.4 |  |  |  |
+| paisa | spec | offset | fast | 20 | 0.1 | 1.4 |  |  |  |
+| paisa | spec | offset | slow | 20 | 0.1 | 1.4 |  |  |  |
+| paisa | spec | offset | tt | 20 | 0.1 | 1.5 |  |  |  |
+| paisa | spec | stability | fast | 1 | 0.1 | 0.1 |  |  |  |
+| paisa | spec | stability | slow | 1 | 0.2 | 0.2 |  |  |  |
+| paisa | spec | stability | tt | 1 | 0.2 | 0.2 |  |  |  |
+| paisa | spec | startup | fast | 1 | 0.2 | 0.2 | 0.2 | 26029 | 0.5 |
+| paisa | spec | startup | slow | 1 | 0.2 | 0.2 | 0.2 | 26030 | 0.5 |
+| paisa | spec | startup | tt | 1 | 0.2 | 0.2 | 0.2 | 26037 | 0.4 |
+| paisa | faults/decision_early | logic | tt | 1 | 0.6 | 0.6 |  |  |  |
+| paisa | faults/ota_miller_cap | stability | fast | 1 | 0.2 | 0.2 |  |  |  |
+| paisa | faults/ota_miller_cap | stability | slow | 1 | 0.2 | 0.2 |  |  |  |
+| paisa | faults/ota_miller_cap | stability | tt | 1 | 0.2 | 0.2 |  |  |  |
+| paisa | faults/rcal_stub | model | fast | 1 | 1.3 | 1.3 |  |  |  |
+| paisa | faults/rcal_stub | model | slow | 1 | 1.3 | 1.3 |  |  |  |
+| paisa | faults/rcal_stub | model | tt | 1 | 1.3 | 1.3 |  |  |  |
+| paisa_bias | spec | startup | fast | 1 | 0.4 | 0.4 | 0.4 | 26029 | 1.0 |
+| paisa_bias | spec | startup | slow | 1 | 0.7 | 0.7 | 0.5 | 26030 | 1.2 |
+| paisa_bias | spec | startup | tt | 1 | 0.5 | 0.5 | 0.5 | 26037 | 1.1 |
+| paisa_comp | spec | hyst | fast | 1 | 1.0 | 1.0 | 0.4 | 37065 | 0.6 |
+| paisa_comp | spec | hyst | slow | 1 | 1.3 | 1.3 | 0.4 | 37065 | 0.6 |
+| paisa_comp | spec | hyst | tt | 1 | 1.4 | 1.4 | 0.4 | 37065 | 0.7 |
+| paisa_crossings | spec | cal | fast_hot_low_supply | 1 | 5.2 | 5.2 | 5.2 | 49478 | 6.3 |
+| paisa_crossings | spec | cal | rc_high_hot | 1 | 5.8 | 5.8 | 5.7 | 48441 | 7.1 |
+| paisa_crossings | spec | cal | rc_low_cold | 1 | 7.1 | 7.1 | 7.1 | 54286 | 7.8 |
+| paisa_dac | spec | dac | fast | 1 | 0.2 | 0.2 |  |  |  |
+| paisa_dac | spec | dac | slow | 1 | 0.3 | 0.3 |  |  |  |
+| paisa_dac | spec | dac | tt | 1 | 0.1 | 0.1 |  |  |  |
+| paisa_int1 | spec | stability | fast | 1 | 0.3 | 0.3 |  |  |  |
+| paisa_int1 | spec | stability | slow | 1 | 0.5 | 0.5 |  |  |  |
+| paisa_int1 | spec | stability | tt | 1 | 0.4 | 0.4 |  |  |  |
 
 ### Every run
 
 | Configuration | Phase | Testbench | Corner | Sample | Wall (min) | ngspice time (min) | Timepoints |
 |---|---|---|---|---|---|---|---|
-| paisa | spec | agreement | fast |  | 18.0 | 16.5 | 89379 |
-| paisa | spec | agreement | slow |  | 21.0 | 19.5 | 101803 |
-| paisa | spec | agreement | tt |  | 19.1 | 17.7 | 97227 |
-| paisa | spec | cal | fast | 1 | 11.2 | 11.1 | 48314 |
-| paisa | spec | cal | fast | 2 | 11.3 | 11.2 | 49912 |
-| paisa | spec | cal | fast | 3 | 10.7 | 10.7 | 48174 |
-| paisa | spec | cal | fast | 4 | 10.8 | 10.7 | 49407 |
-| paisa | spec | cal | fast | 5 | 10.5 | 10.5 | 50760 |
-| paisa | spec | cal | slow | 1 | 13.6 | 13.6 | 53037 |
-| paisa | spec | cal | slow | 2 | 14.1 | 14.0 | 55112 |
-| paisa | spec | cal | slow | 3 | 13.3 | 13.2 | 52687 |
-| paisa | spec | cal | slow | 4 | 13.5 | 13.4 | 52983 |
-| paisa | spec | cal | slow | 5 | 13.9 | 13.8 | 55322 |
-| paisa | spec | cal | tt | 1 | 13.6 | 13.5 | 51901 |
-| paisa | spec | cal | tt | 2 | 13.4 | 13.4 | 51395 |
-| paisa | spec | cal | tt | 3 | 13.8 | 13.7 | 51637 |
-| paisa | spec | cal | tt | 4 | 15.0 | 14.9 | 52087 |
-| paisa | spec | cal | tt | 5 | 13.7 | 13.6 | 52364 |
-| paisa | spec | dac | fast |  | 0.2 |  |  |
+| paisa | spec | agreement | fast |  | 7.1 | 6.3 | 90327 |
+| paisa | spec | agreement | slow |  | 8.4 | 7.5 | 102597 |
+| paisa | spec | agreement | tt |  | 8.2 | 7.4 | 98766 |
+| paisa | spec | cal | fast | 1 | 4.0 | 3.9 | 49381 |
+| paisa | spec | cal | fast | 2 | 3.7 | 3.7 | 47647 |
+| paisa | spec | cal | fast | 3 | 3.8 | 3.8 | 50673 |
+| paisa | spec | cal | fast | 4 | 4.0 | 4.0 | 50954 |
+| paisa | spec | cal | fast | 5 | 4.2 | 4.1 | 49837 |
+| paisa | spec | cal | slow | 1 | 5.6 | 5.6 | 53371 |
+| paisa | spec | cal | slow | 2 | 5.6 | 5.5 | 53562 |
+| paisa | spec | cal | slow | 3 | 5.5 | 5.4 | 54194 |
+| paisa | spec | cal | slow | 4 | 5.3 | 5.3 | 53470 |
+| paisa | spec | cal | slow | 5 | 5.5 | 5.4 | 54115 |
+| paisa | spec | cal | tt | 1 | 5.8 | 5.8 | 51131 |
+| paisa | spec | cal | tt | 2 | 6.0 | 5.9 | 51386 |
+| paisa | spec | cal | tt | 3 | 6.5 | 6.4 | 53034 |
+| paisa | spec | cal | tt | 4 | 6.0 | 6.0 | 51373 |
+| paisa | spec | cal | tt | 5 | 5.8 | 5.7 | 51254 |
+| paisa | spec | dac | fast |  | 0.1 |  |  |
 | paisa | spec | dac | slow |  | 0.1 |  |  |
-| paisa | spec | dac | tt |  | 0.2 |  |  |
-| paisa | spec | dc | fast |  | 39.3 | 39.3 | 156348 |
-| paisa | spec | dc | slow |  | 43.0 | 43.0 | 171861 |
-| paisa | spec | dc | tt |  | 42.9 | 42.8 | 167227 |
-| paisa | spec | flow | tt |  | 2.9 |  |  |
-| paisa | spec | hyst | fast | 1 | 1.3 | 0.5 | 37070 |
-| paisa | spec | hyst | fast | 2 | 1.1 | 0.4 | 37071 |
-| paisa | spec | hyst | fast | 3 | 1.5 | 0.5 | 37067 |
-| paisa | spec | hyst | fast | 4 | 1.3 | 0.5 | 37068 |
-| paisa | spec | hyst | fast | 5 | 1.0 | 0.4 | 37079 |
-| paisa | spec | hyst | fast | 6 | 1.3 | 0.4 | 37070 |
-| paisa | spec | hyst | fast | 7 | 1.3 | 0.4 | 37068 |
-| paisa | spec | hyst | fast | 8 | 1.2 | 0.6 | 37070 |
-| paisa | spec | hyst | fast | 9 | 1.5 | 0.5 | 37069 |
-| paisa | spec | hyst | fast | 10 | 1.4 | 0.5 | 37072 |
-| paisa | spec | hyst | fast | 11 | 1.2 | 0.5 | 37074 |
-| paisa | spec | hyst | fast | 12 | 1.3 | 0.5 | 37073 |
-| paisa | spec | hyst | fast | 13 | 1.4 | 0.6 | 37069 |
-| paisa | spec | hyst | fast | 14 | 1.2 | 0.5 | 37071 |
-| paisa | spec | hyst | fast | 15 | 1.6 | 0.6 | 37072 |
-| paisa | spec | hyst | fast | 16 | 1.2 | 0.4 | 37072 |
-| paisa | spec | hyst | fast | 17 | 1.1 | 0.4 | 37069 |
-| paisa | spec | hyst | fast | 18 | 1.1 | 0.4 | 37071 |
-| paisa | spec | hyst | fast | 19 | 1.2 | 0.4 | 37072 |
-| paisa | spec | hyst | fast | 20 | 1.1 | 0.3 | 37071 |
-| paisa | spec | hyst | slow | 1 | 1.0 | 0.4 | 37065 |
-| paisa | spec | hyst | slow | 2 | 1.0 | 0.3 | 37065 |
-| paisa | spec | hyst | slow | 3 | 1.0 | 0.4 | 37066 |
-| paisa | spec | hyst | slow | 4 | 1.0 | 0.4 | 37065 |
-| paisa | spec | hyst | slow | 5 | 0.9 | 0.3 | 37065 |
-| paisa | spec | hyst | slow | 6 | 1.0 | 0.3 | 37065 |
-| paisa | spec | hyst | slow | 7 | 1.3 | 0.5 | 37065 |
-| paisa | spec | hyst | slow | 8 | 1.2 | 0.6 | 37065 |
-| paisa | spec | hyst | slow | 9 | 1.1 | 0.5 | 37065 |
-| paisa | spec | hyst | slow | 10 | 1.4 | 0.5 | 37065 |
-| paisa | spec | hyst | slow | 11 | 1.1 | 0.4 | 37065 |
-| paisa | spec | hyst | slow | 12 | 1.0 | 0.3 | 37065 |
-| paisa | spec | hyst | slow | 13 | 1.4 | 0.5 | 37065 |
-| paisa | spec | hyst | slow | 14 | 1.3 | 0.5 | 37065 |
-| paisa | spec | hyst | slow | 15 | 1.3 | 0.5 | 37065 |
-| paisa | spec | hyst | slow | 16 | 1.5 | 0.5 | 37065 |
-| paisa | spec | hyst | slow | 17 | 1.2 | 0.5 | 37065 |
-| paisa | spec | hyst | slow | 18 | 1.0 | 0.4 | 37065 |
-| paisa | spec | hyst | slow | 19 | 1.0 | 0.3 | 37065 |
-| paisa | spec | hyst | slow | 20 | 1.1 | 0.4 | 37066 |
-| paisa | spec | hyst | tt | 1 | 1.4 | 0.6 | 37065 |
-| paisa | spec | hyst | tt | 2 | 1.2 | 0.5 | 37065 |
-| paisa | spec | hyst | tt | 3 | 1.4 | 0.5 | 37065 |
-| paisa | spec | hyst | tt | 4 | 1.3 | 0.4 | 37065 |
-| paisa | spec | hyst | tt | 5 | 1.2 | 0.3 | 37065 |
-| paisa | spec | hyst | tt | 6 | 1.1 | 0.3 | 37065 |
-| paisa | spec | hyst | tt | 7 | 1.2 | 0.4 | 37065 |
-| paisa | spec | hyst | tt | 8 | 1.2 | 0.4 | 37065 |
-| paisa | spec | hyst | tt | 9 | 1.2 | 0.5 | 37065 |
-| paisa | spec | hyst | tt | 10 | 1.1 | 0.4 | 37065 |
-| paisa | spec | hyst | tt | 11 | 1.1 | 0.5 | 37065 |
-| paisa | spec | hyst | tt | 12 | 1.0 | 0.4 | 37065 |
-| paisa | spec | hyst | tt | 13 | 1.3 | 0.5 | 37065 |
-| paisa | spec | hyst | tt | 14 | 1.1 | 0.4 | 37065 |
-| paisa | spec | hyst | tt | 15 | 1.0 | 0.3 | 37067 |
-| paisa | spec | hyst | tt | 16 | 1.2 | 0.5 | 37065 |
-| paisa | spec | hyst | tt | 17 | 1.1 | 0.4 | 37065 |
-| paisa | spec | hyst | tt | 18 | 1.2 | 0.4 | 37065 |
-| paisa | spec | hyst | tt | 19 | 1.1 | 0.3 | 37065 |
-| paisa | spec | hyst | tt | 20 | 1.2 | 0.5 | 37065 |
+| paisa | spec | dac | tt |  | 0.1 |  |  |
+| paisa | spec | dc | fast |  | 16.6 | 16.5 | 166238 |
+| paisa | spec | dc | slow |  | 18.9 | 18.8 | 183719 |
+| paisa | spec | dc | tt |  | 17.2 | 17.1 | 178700 |
+| paisa | spec | flow | tt |  | 1.3 |  |  |
+| paisa | spec | hyst | fast | 1 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 2 | 0.9 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 3 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 4 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 5 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 6 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 7 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 8 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 9 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 10 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 11 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 12 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 13 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 14 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 15 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 16 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 17 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 18 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 19 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | fast | 20 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 1 | 0.8 | 0.3 | 37065 |
+| paisa | spec | hyst | slow | 2 | 0.7 | 0.3 | 37065 |
+| paisa | spec | hyst | slow | 3 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 4 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 5 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 6 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 7 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 8 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 9 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 10 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 11 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 12 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 13 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 14 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 15 | 0.6 | 0.3 | 37065 |
+| paisa | spec | hyst | slow | 16 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 17 | 0.7 | 0.3 | 37065 |
+| paisa | spec | hyst | slow | 18 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 19 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | slow | 20 | 0.8 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 1 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | tt | 2 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | tt | 3 | 0.6 | 0.2 | 37065 |
+| paisa | spec | hyst | tt | 4 | 0.7 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 5 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | tt | 6 | 0.7 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 7 | 0.8 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 8 | 0.7 | 0.2 | 37065 |
+| paisa | spec | hyst | tt | 9 | 0.7 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 10 | 0.8 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 11 | 0.7 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 12 | 0.8 | 0.2 | 37065 |
+| paisa | spec | hyst | tt | 13 | 0.8 | 0.2 | 37065 |
+| paisa | spec | hyst | tt | 14 | 0.8 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 15 | 0.8 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 16 | 0.9 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 17 | 0.8 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 18 | 0.8 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 19 | 0.9 | 0.3 | 37065 |
+| paisa | spec | hyst | tt | 20 | 0.8 | 0.3 | 37065 |
 | paisa | spec | inpath | fast |  | 0.1 |  |  |
-| paisa | spec | inpath | slow |  | 0.1 |  |  |
+| paisa | spec | inpath | slow |  | 0.0 |  |  |
 | paisa | spec | inpath | tt |  | 0.1 |  |  |
-| paisa | spec | logic | tt |  | 1.3 |  |  |
-| paisa | spec | model | fast |  | 2.9 |  |  |
-| paisa | spec | model | slow |  | 3.1 |  |  |
-| paisa | spec | model | tt |  | 3.1 |  |  |
-| paisa | spec | offset | fast | 1 | 0.2 |  |  |
-| paisa | spec | offset | fast | 2 | 0.2 |  |  |
+| paisa | spec | logic | tt |  | 0.5 |  |  |
+| paisa | spec | model | fast |  | 1.4 |  |  |
+| paisa | spec | model | slow |  | 1.4 |  |  |
+| paisa | spec | model | tt |  | 1.4 |  |  |
+| paisa | spec | offset | fast | 1 | 0.1 |  |  |
+| paisa | spec | offset | fast | 2 | 0.1 |  |  |
 | paisa | spec | offset | fast | 3 | 0.1 |  |  |
 | paisa | spec | offset | fast | 4 | 0.1 |  |  |
-| paisa | spec | offset | fast | 5 | 0.2 |  |  |
-| paisa | spec | offset | fast | 6 | 0.2 |  |  |
+| paisa | spec | offset | fast | 5 | 0.1 |  |  |
+| paisa | spec | offset | fast | 6 | 0.1 |  |  |
 | paisa | spec | offset | fast | 7 | 0.1 |  |  |
-| paisa | spec | offset | fast | 8 | 0.2 |  |  |
+| paisa | spec | offset | fast | 8 | 0.1 |  |  |
 | paisa | spec | offset | fast | 9 | 0.1 |  |  |
-| paisa | spec | offset | fast | 10 | 0.2 |  |  |
-| paisa | spec | offset | fast | 11 | 0.2 |  |  |
-| paisa | spec | offset | fast | 12 | 0.2 |  |  |
-| paisa | spec | offset | fast | 13 | 0.2 |  |  |
-| paisa | spec | offset | fast | 14 | 0.2 |  |  |
+| paisa | spec | offset | fast | 10 | 0.1 |  |  |
+| paisa | spec | offset | fast | 11 | 0.1 |  |  |
+| paisa | spec | offset | fast | 12 | 0.1 |  |  |
+| paisa | spec | offset | fast | 13 | 0.1 |  |  |
+| paisa | spec | offset | fast | 14 | 0.1 |  |  |
 | paisa | spec | offset | fast | 15 | 0.1 |  |  |
-| paisa | spec | offset | fast | 16 | 0.2 |  |  |
+| paisa | spec | offset | fast | 16 | 0.1 |  |  |
 | paisa | spec | offset | fast | 17 | 0.1 |  |  |
-| paisa | spec | offset | fast | 18 | 0.2 |  |  |
-| paisa | spec | offset | fast | 19 | 0.2 |  |  |
-| paisa | spec | offset | fast | 20 | 0.2 |  |  |
-| paisa | spec | offset | slow | 1 | 0.2 |  |  |
-| paisa | spec | offset | slow | 2 | 0.2 |  |  |
-| paisa | spec | offset | slow | 3 | 0.2 |  |  |
+| paisa | spec | offset | fast | 18 | 0.1 |  |  |
+| paisa | spec | offset | fast | 19 | 0.1 |  |  |
+| paisa | spec | offset | fast | 20 | 0.1 |  |  |
+| paisa | spec | offset | slow | 1 | 0.0 |  |  |
+| paisa | spec | offset | slow | 2 | 0.1 |  |  |
+| paisa | spec | offset | slow | 3 | 0.1 |  |  |
 | paisa | spec | offset | slow | 4 | 0.1 |  |  |
-| paisa | spec | offset | slow | 5 | 0.2 |  |  |
-| paisa | spec | offset | slow | 6 | 0.2 |  |  |
-| paisa | spec | offset | slow | 7 | 0.2 |  |  |
-| paisa | spec | offset | slow | 8 | 0.2 |  |  |
-| paisa | spec | offset | slow | 9 | 0.2 |  |  |
+| paisa | spec | offset | slow | 5 | 0.1 |  |  |
+| paisa | spec | offset | slow | 6 | 0.1 |  |  |
+| paisa | spec | offset | slow | 7 | 0.1 |  |  |
+| paisa | spec | offset | slow | 8 | 0.1 |  |  |
+| paisa | spec | offset | slow | 9 | 0.1 |  |  |
 | paisa | spec | offset | slow | 10 | 0.1 |  |  |
-| paisa | spec | offset | slow | 11 | 0.2 |  |  |
-| paisa | spec | offset | slow | 12 | 0.2 |  |  |
-| paisa | spec | offset | slow | 13 | 0.2 |  |  |
-| paisa | spec | offset | slow | 14 | 0.2 |  |  |
-| paisa | spec | offset | slow | 15 | 0.2 |  |  |
-| paisa | spec | offset | slow | 16 | 0.2 |  |  |
-| paisa | spec | offset | slow | 17 | 0.2 |  |  |
+| paisa | spec | offset | slow | 11 | 0.1 |  |  |
+| paisa | spec | offset | slow | 12 | 0.1 |  |  |
+| paisa | spec | offset | slow | 13 | 0.1 |  |  |
+| paisa | spec | offset | slow | 14 | 0.1 |  |  |
+| paisa | spec | offset | slow | 15 | 0.1 |  |  |
+| paisa | spec | offset | slow | 16 | 0.1 |  |  |
+| paisa | spec | offset | slow | 17 | 0.1 |  |  |
 | paisa | spec | offset | slow | 18 | 0.1 |  |  |
-| paisa | spec | offset | slow | 19 | 0.2 |  |  |
-| paisa | spec | offset | slow | 20 | 0.2 |  |  |
-| paisa | spec | offset | tt | 1 | 0.2 |  |  |
-| paisa | spec | offset | tt | 2 | 0.2 |  |  |
-| paisa | spec | offset | tt | 3 | 0.2 |  |  |
-| paisa | spec | offset | tt | 4 | 0.2 |  |  |
-| paisa | spec | offset | tt | 5 | 0.2 |  |  |
-| paisa | spec | offset | tt | 6 | 0.2 |  |  |
-| paisa | spec | offset | tt | 7 | 0.2 |  |  |
-| paisa | spec | offset | tt | 8 | 0.2 |  |  |
-| paisa | spec | offset | tt | 9 | 0.2 |  |  |
-| paisa | spec | offset | tt | 10 | 0.2 |  |  |
-| paisa | spec | offset | tt | 11 | 0.2 |  |  |
-| paisa | spec | offset | tt | 12 | 0.2 |  |  |
-| paisa | spec | offset | tt | 13 | 0.2 |  |  |
-| paisa | spec | offset | tt | 14 | 0.2 |  |  |
-| paisa | spec | offset | tt | 15 | 0.2 |  |  |
-| paisa | spec | offset | tt | 16 | 0.2 |  |  |
-| paisa | spec | offset | tt | 17 | 0.2 |  |  |
-| paisa | spec | offset | tt | 18 | 0.2 |  |  |
-| paisa | spec | offset | tt | 19 | 0.2 |  |  |
+| paisa | spec | offset | slow | 19 | 0.1 |  |  |
+| paisa | spec | offset | slow | 20 | 0.1 |  |  |
+| paisa | spec | offset | tt | 1 | 0.1 |  |  |
+| paisa | spec | offset | tt | 2 | 0.1 |  |  |
+| paisa | spec | offset | tt | 3 | 0.1 |  |  |
+| paisa | spec | offset | tt | 4 | 0.1 |  |  |
+| paisa | spec | offset | tt | 5 | 0.1 |  |  |
+| paisa | spec | offset | tt | 6 | 0.1 |  |  |
+| paisa | spec | offset | tt | 7 | 0.1 |  |  |
+| paisa | spec | offset | tt | 8 | 0.1 |  |  |
+| paisa | spec | offset | tt | 9 | 0.1 |  |  |
+| paisa | spec | offset | tt | 10 | 0.1 |  |  |
+| paisa | spec | offset | tt | 11 | 0.1 |  |  |
+| paisa | spec | offset | tt | 12 | 0.1 |  |  |
+| paisa | spec | offset | tt | 13 | 0.1 |  |  |
+| paisa | spec | offset | tt | 14 | 0.1 |  |  |
+| paisa | spec | offset | tt | 15 | 0.1 |  |  |
+| paisa | spec | offset | tt | 16 | 0.1 |  |  |
+| paisa | spec | offset | tt | 17 | 0.1 |  |  |
+| paisa | spec | offset | tt | 18 | 0.1 |  |  |
+| paisa | spec | offset | tt | 19 | 0.1 |  |  |
 | paisa | spec | offset | tt | 20 | 0.1 |  |  |
-| paisa | spec | stability | fast |  | 0.5 |  |  |
-| paisa | spec | stability | slow |  | 0.4 |  |  |
-| paisa | spec | stability | tt |  | 0.3 |  |  |
-| paisa | spec | startup | fast |  | 0.4 | 0.3 | 26023 |
-| paisa | spec | startup | slow |  | 0.5 | 0.5 | 26031 |
-| paisa | spec | startup | tt |  | 0.4 | 0.4 | 26029 |
-| paisa | faults/decision_early | logic | tt |  | 1.2 |  |  |
-| paisa | faults/ota_miller_cap | stability | fast |  | 0.3 |  |  |
-| paisa | faults/ota_miller_cap | stability | slow |  | 0.3 |  |  |
-| paisa | faults/ota_miller_cap | stability | tt |  | 0.3 |  |  |
-| paisa | faults/rcal_stub | model | fast |  | 2.3 |  |  |
-| paisa | faults/rcal_stub | model | slow |  | 2.4 |  |  |
-| paisa | faults/rcal_stub | model | tt |  | 2.3 |  |  |
-| paisa_crossings | spec | cal | fast_hot_low_supply |  | 12.4 | 12.3 | 48972 |
-| paisa_crossings | spec | cal | rc_high_hot |  | 13.6 | 13.5 | 48039 |
-| paisa_crossings | spec | cal | rc_low_cold |  | 15.7 | 15.7 | 53720 |
-| paisa_int1 | spec | stability | fast |  | 0.7 |  |  |
-| paisa_int1 | spec | stability | slow |  | 1.4 |  |  |
-| paisa_int1 | spec | stability | tt |  | 1.2 |  |  |
+| paisa | spec | stability | fast |  | 0.1 |  |  |
+| paisa | spec | stability | slow |  | 0.2 |  |  |
+| paisa | spec | stability | tt |  | 0.2 |  |  |
+| paisa | spec | startup | fast |  | 0.2 | 0.2 | 26029 |
+| paisa | spec | startup | slow |  | 0.2 | 0.2 | 26030 |
+| paisa | spec | startup | tt |  | 0.2 | 0.2 | 26037 |
+| paisa | faults/decision_early | logic | tt |  | 0.6 |  |  |
+| paisa | faults/ota_miller_cap | stability | fast |  | 0.2 |  |  |
+| paisa | faults/ota_miller_cap | stability | slow |  | 0.2 |  |  |
+| paisa | faults/ota_miller_cap | stability | tt |  | 0.2 |  |  |
+| paisa | faults/rcal_stub | model | fast |  | 1.3 |  |  |
+| paisa | faults/rcal_stub | model | slow |  | 1.3 |  |  |
+| paisa | faults/rcal_stub | model | tt |  | 1.3 |  |  |
+| paisa_bias | spec | startup | fast |  | 0.4 | 0.4 | 26029 |
+| paisa_bias | spec | startup | slow |  | 0.7 | 0.5 | 26030 |
+| paisa_bias | spec | startup | tt |  | 0.5 | 0.5 | 26037 |
+| paisa_comp | spec | hyst | fast |  | 1.0 | 0.4 | 37065 |
+| paisa_comp | spec | hyst | slow |  | 1.3 | 0.4 | 37065 |
+| paisa_comp | spec | hyst | tt |  | 1.4 | 0.4 | 37065 |
+| paisa_crossings | spec | cal | fast_hot_low_supply |  | 5.2 | 5.2 | 49478 |
+| paisa_crossings | spec | cal | rc_high_hot |  | 5.8 | 5.7 | 48441 |
+| paisa_crossings | spec | cal | rc_low_cold |  | 7.1 | 7.1 | 54286 |
+| paisa_dac | spec | dac | fast |  | 0.2 |  |  |
+| paisa_dac | spec | dac | slow |  | 0.3 |  |  |
+| paisa_dac | spec | dac | tt |  | 0.1 |  |  |
+| paisa_int1 | spec | stability | fast |  | 0.3 |  |  |
+| paisa_int1 | spec | stability | slow |  | 0.5 |  |  |
+| paisa_int1 | spec | stability | tt |  | 0.4 |  |  |
 <!-- end of generated run costs -->
