@@ -37,7 +37,7 @@ Release 0.3's clean-clone run took 72 minutes on one 8-core machine and 191 minu
 
 The tables below come from the run folders of one `make check`. Each long deck prints ngspice's total analysis time and its timepoint count with `rusage`. That timer follows the wall clock in this ngspice build, so on a fully loaded machine it reads above the CPU time; on an idle core the cal testbench at tt read 753 s against 742 CPU-s of user and system time.
 
-The run behind these tables is `.ci/run` on a clean clone of commit 0ce95da on 8 cores, 2026-12-23, 05:34 to 06:51 UTC (77 minutes, exit 0), with every configuration ending SIGNOFF PASS. The Python tests and the logic testbench took about 2 minutes, the spec check of `paisa` 70 minutes and its faults 5 minutes, while `paisa_crossings` (26 minutes) and `paisa_int1` (3 minutes) ran beside it. The runs add up to about 530 minutes of wall time. The end of the spec check was set by the three agreement runs, which signoff started last (about 20 minutes each), and the dc runs took 39 to 43 minutes. The cal testbench's 15 runs are the largest share, 192 minutes. In that run the dc levels still started at 4.8 µs. The command testbenches (agreement, model) print ngspice's time only for their transistor idle run, and the flow, logic and short decks print none.
+The run behind these tables is `.ci/run` on a clean clone of commit f9c9158 on 8 cores, 2026-12-23, 14:35 to 15:09 UTC (34 minutes, exit 0), with `paisa` ending SIGNOFF OPEN on its one pending row and every other configuration SIGNOFF PASS. The spec check of `paisa` took 30 minutes and its faults about 3, while the five other configurations ran beside it (`paisa_crossings` 11 minutes). The runs add up to about 236 minutes of wall time. The whole-loop runs cost 4.2 to 6.9 ms of ngspice time per timepoint in this run against 11 to 16 ms in release 0.3's closing run of commit 0ce95da (77 minutes), with about the same timepoint counts. The machine was started anew between the two runs and the cause of that factor was not measured, so the 34 minutes says little about another host. The command testbenches (agreement, model) print ngspice's time only for their transistor idle run, and the flow, logic and short decks print none.
 
 Release 0.3's CI (commit 722e717) was not run again on this machine. Its cal testbench at tt took 1241 CPU-s here (the same deck on commit 49ce62d), against about 1430 s for an average cal run in the 191-minute run of 722e717, which puts this machine at about 1.15 times that one's speed and release 0.3's CI at roughly 165 minutes here. That estimate is a scaling, not a measurement.
 
