@@ -56,7 +56,7 @@ Each entry is a failure met in simulation while the blocks were built, with its 
 
 **Drawn DAC's rise and fall skew doubled.** The model's edge deck read a `dac_skew_ns` of 0.141, 0.214 and 0.107 ns at tt, slow and fast with the drawn DAC extracted, against 0.078, 0.114 and 0.054 ns on its schematic without wire loads. After BS rises, the side that makes waits for dn to fall, which the 0.5 µm MNDN pulled down against a NAND's gates and the drawn wire, while after BS falls it waits for dt to fall through the pass gate, where both devices pull and nothing fights them. BS from the sampler also rises later and more slowly than it falls, most at slow, and at slow the 1 µm MPDT left dt short of the supply, so the top NMOS of the NAND pulled selp_b down late. MNDN is now 3 µm and MPDT 2 µm, and the same deck reads −0.017, 0.013 and −0.013 ns, with `dac_delay_ns` down from 1.114 to 1.041 ns at tt (`signoff sim build/params.toml params`, drawn DAC extracted). On its own the DAC now switches 0.07 ns sooner for a rising D than for a falling one (dac testbench, tt), which cancels the sampler's late rising edge, so a change to the bit drivers needs this match checked again.
 
-**Bit line skew from its floorplan load.** The floorplan sketch put 51.5 fF of wire on the DACs' bit line, 601 µm from the sampler to DAC1, DAC2 and the calibration DAC, against the 15 fF estimate with which the skew above was matched. With buf_4 driving it, BS rose later and more slowly than it fell, and the edge deck read a `dac_skew_ns` of 0.112 ns at slow. The loop model then read 56.63 dB at slow, below the specification's 58 dB, and 58.99 dB with the skew set to zero. The driver is now buf_8, in the modulator and in the edge deck, and the deck reads 0.0015, 0.039 and 0.0011 ns at tt, slow and fast, with `dac_delay_ns` 1.017, 1.457 and 0.823 ns. The model reads 61.67, 59.01 and 62.39 dB (`make model-corners`, then `signoff sim signoff/paisa.toml model --corner tt,slow,fast`, all four leaf blocks extracted). buf_6 left 0.058 ns at slow.
+**Bit line skew from its floorplan load.** The floorplan sketch put 51.5 fF of wire on the DACs' bit line, 601 µm from the sampler to DAC1, DAC2 and the calibration DAC, against the 15 fF estimate with which the skew above was matched. With buf_4 driving it, BS rose later and more slowly than it fell, and the edge deck read a `dac_skew_ns` of 0.112 ns at slow. The loop model at slow read 58.99 dB with the skew set to zero and 57.51 dB with 0.114 ns, below the specification's 58 dB. The driver is now buf_8, in the modulator and in the edge deck, and the deck reads 0.0015, 0.039 and 0.0011 ns at tt, slow and fast, with `dac_delay_ns` 1.017, 1.457 and 0.823 ns. The model reads 61.67, 59.01 and 62.39 dB (`make model-corners`, then `signoff sim signoff/paisa.toml model --corner tt,slow,fast`, all four leaf blocks extracted). buf_6 left 0.058 ns at slow.
 
 **Unknown outputs at power-up.** In the reset test, a reset level set in a declaration made no falling edge, so the asynchronous reset never fired. The testbench now drives RST_N low in an initial block. In d_cosim the outputs likewise take their reset values only at the first clock edge while RST_N is low, which the supply ramp covers.
 
