@@ -92,8 +92,8 @@ plots:
 	@test -n "$(RUN)" || (echo 'make plots needs RUN="label of this run"'; exit 1)
 	$(PYTHON) tools/plot_model.py --params model/corners/tt.txt --corner tt --run "$(RUN)"
 
-# datasheet: doc/datasheet.md from its template, the values and runs of the last make check and the model
-# plots; RUN labels the make check run that left build/signoff/
+# datasheet: doc/datasheet.md from its template, the values, row table and runs of the last make check, the
+# pending list and the model plots; RUN labels the make check run that left build/signoff/
 datasheet:
 	@test -n "$(RUN)" || (echo 'make datasheet needs RUN="label of the make check run"'; exit 1)
 	$(PYTHON) tools/datasheet.py --run "$(RUN)" build/signoff/paisa build/signoff/paisa_int1 \

@@ -219,8 +219,10 @@ foreach code 0 31
   end
 end
 
-* V/I loop of the bias: the loop closes with unity feedback from the RH node to the amplifier,
-* so the closed-loop response T from VREFP to that node gives the loop gain as T/(1-T)
+* V/I loop of the bias: vi_pm_deg is the phase margin of T/(1-T), where T is the closed-loop response
+* from VREFP to the RH node X. VREFP drives MA2, whose drain is G, while the loop runs from X through MA1
+* and the MA3/MA4 mirror to G, so T/(1-T) leaves out the mirror's pole and reads above the loop's own
+* phase margin, which this deck does not measure
 alter vrp acmag = 1
 ac dec 50 1k 10g
 let tcl = v(xbias.x)/v(vrefp)

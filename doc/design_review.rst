@@ -275,7 +275,7 @@ A reader who had no part in it read the change that gives each comparator side i
      - The numbers in the schematics and the records are corrected.
      - none
 
-Found sound by the same reading: each input pin sinks one copy in either state (IN·Rin and IP·Rin read 149.51 mV before each trip at tt); the old comparator reads 34.9 µA in the input-step figure and the new one 0.02 to 0.31 µA, so the figure catches K2; at 5 V/µs the gate difference never goes against the decision within 3 ns of OUT crossing, at rc_high_hot, slow and fast_hot_low_supply, and every trip gives one crossing at every corner and seed that was run; the steering and bypass switches overlap on OUT rising and leave both copies off for 100 to 135 ps on OUT falling, when each node rises 140 to 160 mV and gives its charge to a pin or to common mode; with RST_N low and v2 at zero the state is held by ±150 mV with both copies saturated; OTA2's output common mode stays within 17.6 mV of VCM; the V/I loop has 56.9 to 65.8° of phase margin and 10.5 to 12.3 dB of gain margin; both copies settle within 0.1% in 485 to 1081 ns, where the cells before the change read 2155 ns at slow, so the start-up row fails them as it should.
+Found sound by the same reading: each input pin sinks one copy in either state (IN·Rin and IP·Rin read 149.51 mV before each trip at tt); the old comparator reads 34.9 µA in the input-step figure and the new one 0.02 to 0.31 µA, so the figure catches K2; at 5 V/µs the gate difference never goes against the decision within 3 ns of OUT crossing, at rc_high_hot, slow and fast_hot_low_supply, and every trip gives one crossing at every corner and seed that was run; the steering and bypass switches overlap on OUT rising and leave both copies off for 100 to 135 ps on OUT falling, when each node rises 140 to 160 mV and gives its charge to a pin or to common mode; with RST_N low and v2 at zero the state is held by ±150 mV with both copies saturated; OTA2's output common mode stays within 17.6 mV of VCM; T/(1 − T) of the V/I's closed-loop response from VREFP to X gives 56.9 to 65.8° of phase margin and 10.5 to 12.3 dB of gain margin, a figure that leaves out the pole of the amplifier's mirror and reads above the loop's own phase margin; both copies settle within 0.1% in 485 to 1081 ns, where the cells before the change read 2155 ns at slow, so the start-up row fails them as it should.
 
 Review of the loop model, the logic testbench and the flow
 -----------------------------------------------------------
@@ -368,6 +368,11 @@ A reader who had no part in release 0.3 ran ``.ci/run`` on a clean clone of it, 
      - minor
      - ``paisa_mod_core`` has one supply pin per block group, which ``paisa_mod`` joins at VDD. The dc testbench feeds each from its own copy of the VDD ramp and prints the power of each. The flow reports the calibration logic's power at the typical Liberty and 64 MHz.
      - dc at tt in ``make check``: bias 0.258, first integrator 1.019, second integrator 0.956, comparator 0.305, DAC drivers 0.006, sampler and glue 0.006 mW, total 2.552 mW; flow: 0.317 mW for the logic
+   * - V7
+     - Release 0.4's documents read the V/I's T/(1 − T) estimate as a 45° margin and one DC window as every window, and the datasheet showed release 0.3's figures.
+     - minor
+     - Each figure described for what it is; datasheet regenerated from one run.
+     - ``make datasheet``
 
 Layout review of the comparator, bias and DAC
 ---------------------------------------------

@@ -39,6 +39,15 @@ corners = ["tt"]
 """
 
 HEADER = "row,where,value,unit,netlist\n"
+
+# signoff's row table of the same run, in the configuration's order: about or name, limits, worst, unit,
+# where, least, greatest, status
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| \\|a - b\\| over one window | at least 40 | 45 | dB | tt | 45 | 52 | met |
+| delay | at most 2 | 1.5 | ns | tt sample 1 | 0.25 | 1.5 | met |
+| sndr | at least 58 | 61 | dB | tt | 61 | 61 | met |
+"""
 TT_FIRST = [
     "gain,tt,45,dB,schematic",
     "gain,slow,52,dB,schematic",
@@ -60,6 +69,8 @@ def write_case(root, lines, name="demo"):
     os.makedirs(os.path.join(folder, "spec"))
     with open(os.path.join(folder, "spec", "values.csv"), "w") as handle:
         handle.write(HEADER + "\n".join(lines) + "\n")
+    with open(os.path.join(folder, "spec", "table.md"), "w") as handle:
+        handle.write(TABLE)
     return folder, datasheet.load_config(os.path.join(root, "signoff", f"{name}.toml"))
 
 
@@ -105,14 +116,81 @@ def test_unknown_row_and_netlist_fail(tmp_path):
     folder, config = write_case(str(tmp_path), TT_FIRST + ["noise,tt,3,uV,schematic"])
     with pytest.raises(datasheet.DatasheetError, match="noise"):
         datasheet.characteristics(folder, config)
-    folder, config = write_case(str(tmp_path / "other"), ["gain,tt,45,dB,configured"])
-    with pytest.raises(datasheet.DatasheetError, match="configured"):
+    folder, config = write_case(str(tmp_path / "other"), ["gain,tt,45,dB,sketched"])
+    with pytest.raises(datasheet.DatasheetError, match="sketched"):
         datasheet.characteristics(folder, config)
+
+
+def test_sources_of_the_netlist_column(tmp_path):
+    # "configured", the whole circuit's word for a bench whose cells all came from their extractions, is
+    # extracted; "schematic" is a kit cell where every leaf block of the library has its extraction
+    folder, config = write_case(str(tmp_path), ["gain,tt,45,dB,configured", "gain,slow,52,dB,configured",
+                                                "delay,tt,1,ns,schematic", "delay,slow,1,ns,schematic"])
+    assert rows_of(datasheet.characteristics(folder, config)[0])["gain"][-1] == "extracted"
+    assert rows_of(datasheet.characteristics(folder, config)[0])["delay"][-1] == "schematic"
+    config = dict(config, all_extracted=True)
+    assert rows_of(datasheet.characteristics(folder, config)[0])["delay"][-1] == "extracted + kit cells"
+    spec = {"name": "agree", "figure": "agreement.rate_pct"}
+    assert datasheet.source(spec, {"configured"}, True) == "model against extracted + kit cells"
+
+
+def test_extraction_coverage_and_own_rows(tmp_path):
+    root = str(tmp_path)
+    write_case(root, TT_FIRST)
+    with open(os.path.join(root, "signoff", "demo.toml"), "a") as handle:
+        handle.write('[library]\ncells = ["a", "b"]\n[[cell]]\nname = "a"\nextracted = "a.spice"\n'
+                     '[[spec]]\nname = "own_row"\nfigure = "bench.x"\nmin = 45\nunit = "deg"\n')
+    config = datasheet.load_config(os.path.join(root, "signoff", "demo.toml"))
+    assert config["own"] == {"own_row"} and not config["all_extracted"]
+    assert datasheet.limit(config["rows"]["own_row"], True) == "≥ 45 (own)"
+    with open(os.path.join(root, "signoff", "demo.toml"), "a") as handle:
+        handle.write('[[cell]]\nname = "b"\nextracted = "b.spice"\n')
+    assert datasheet.load_config(os.path.join(root, "signoff", "demo.toml"))["all_extracted"]
+
+
+def test_statuses_from_the_row_table(tmp_path):
+    folder, config = write_case(str(tmp_path), TT_FIRST)
+    assert datasheet.statuses(folder, config, "demo", []) == {"gain": "met", "delay": "met", "sndr": "met"}
+    table = tmp_path / "build" / "demo" / "spec" / "table.md"
+    missed = TABLE.replace("| 1.5 | met |", "| 2.5 | missed |").replace("| tt sample 1 |", "| slow sample 4 |")
+    table.write_text(missed)
+    assert datasheet.statuses(folder, config, "demo", [])["delay"] == "missed, worst at slow"
+    assert datasheet.statuses(folder, config, "demo", ["demo:spec:del*"])["delay"] == "missed, worst at slow, pending"
+    assert datasheet.statuses(folder, config, "other", ["demo:spec:delay"])["delay"] == "missed, worst at slow"
+    table.write_text(missed.replace("| missed |", "| missed on the schematic |").replace("| 61 | met |", "| 61 | met on the schematic |"))
+    assert datasheet.statuses(folder, config, "demo", []) == {"gain": "met", "delay": "missed, worst at slow", "sndr": "met"}
+    table.write_text(missed)
+    rows = rows_of(datasheet.characteristics(folder, config, datasheet.statuses(folder, config, "demo", []))[0])
+    assert rows["delay"] == ["delay", "≤ 2", "ns", "0.5 to 1.5 (3)", "0.25", "missed, worst at slow", "extracted"]
+
+    # a row out of place, a row short, a status that is not a verdict, and no table at all
+    lines = TABLE.splitlines()
+    table.write_text("\n".join(lines[:2] + [lines[3], lines[2], lines[4]]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="is not row gain"):
+        datasheet.statuses(folder, config, "demo", [])
+    table.write_text("\n".join(lines[:4]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="2 rows"):
+        datasheet.statuses(folder, config, "demo", [])
+    table.write_text(TABLE.replace("| 61 | met |", "| 61 | not measured |"))
+    with pytest.raises(datasheet.DatasheetError, match="not measured"):
+        datasheet.statuses(folder, config, "demo", [])
+    table.unlink()
+    with pytest.raises(datasheet.DatasheetError, match="table.md"):
+        datasheet.statuses(folder, config, "demo", [])
+
+
+def test_pending_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\n\ndemo:spec:delay   1.2 at slow; attempt 1\npaisa:spec:*_agreement  reason\n")
+    assert datasheet.read_pending(str(path)) == ["demo:spec:delay", "paisa:spec:*_agreement"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_pending(str(tmp_path / "none"))
 
 
 def test_limits():
     assert datasheet.limit({"name": "a", "min": 240, "max": 360}) == "240 to 360"
     assert datasheet.limit({"name": "a", "max": 1, "stretch": True}) == "≤ 1 (stretch)"
+    assert datasheet.limit({"name": "a", "max": 1, "stretch": True}, own=True) == "≤ 1 (stretch) (own)"
     with pytest.raises(datasheet.DatasheetError):
         datasheet.limit({"name": "a"})
 
@@ -181,6 +259,9 @@ def write_runs(root, offset_samples=OFFSET_SAMPLES, dc_print=DC_PRINT, extra_val
             values.append(f"input_offset,{corner} sample {index},{after},mV,schematic")
     with open(os.path.join(folder, "spec", "values.csv"), "a") as handle:
         handle.write("\n".join(values) + "\n")
+    with open(os.path.join(folder, "spec", "table.md"), "a") as handle:
+        handle.write("| input_offset | at least -9, at most 9 | 3 | mV | tt sample 3 | -1 | 3 | met |\n"
+                     "| power | at most 7 | 2.5 | mW | tt | 2.5 | 2.5 | met |\n")
     os.makedirs(os.path.join(folder, "spec", "dc", "tt"))
     with open(os.path.join(folder, "spec", "dc", "tt", "post.log"), "w") as handle:
         handle.write(dc_print)
@@ -303,9 +384,11 @@ def test_whole_datasheet(tmp_path):
     template.write_text("# T\n" + "".join(f"<!-- generated: {name} -->\n<!-- end of generated {name} -->\n"
                                           for name in names))
     out = tmp_path / "out.md"
+    pending = tmp_path / "pending"
+    pending.write_text("paisa:spec:power   a deliberate entry of this test, under which nothing fails\n")
     arguments = ["--run", "run Y", "--template", str(template), "--out", str(out), "--configs",
                  os.path.join(root, "signoff"), "--plots", str(plots), "--blocks", str(blocks),
-                 "--floorplan", str(plan), folder]
+                 "--floorplan", str(plan), "--pending", str(pending), folder]
     assert datasheet.main(arguments) == 0
     text = out.read_text()
     assert text.startswith("<!-- Generated by make datasheet")
@@ -313,6 +396,7 @@ def test_whole_datasheet(tmp_path):
     assert "| tt | 3 | 2.000 | 1.000 | 11 |" in text
     assert "| SNDR (dB) | 8.4 | 65.8 |" in text
     assert "| -60 | -6 |" in text
+    assert "| gain | ≥ 40 | dB | 45 | 52 | met | schematic |" in text
 
     # the offset and power from runs of their own, the rest kept from the datasheet just written
     other, _ = write_runs(str(tmp_path / "other"), offset_samples={
@@ -326,7 +410,7 @@ def test_whole_datasheet(tmp_path):
     assert "| tt | 3 | 2.000 | 2.000 | 11 |" in text
     assert "(schematic, run W)" in text and "(extracted, run V)" in text
     assert "The values below come from run Y." in text
-    assert "| gain | ≥ 40 | dB | 45 | 52 | schematic |" in text
+    assert "| gain | ≥ 40 | dB | 45 | 52 | met | schematic |" in text
     with pytest.raises(datasheet.DatasheetError, match="all be given"):
         datasheet.main(["--template", str(template), "--out", str(kept), "--configs", os.path.join(root, "signoff"),
                         "--plots", str(plots), "--blocks", str(blocks), "--floorplan", str(plan), "--keep", str(out),
@@ -340,7 +424,10 @@ def test_whole_datasheet(tmp_path):
 def test_readme_case():
     # the README's results table of the last whole run, typed into values.csv; the mismatch rows keep
     # only their least and greatest sample, and the rows of release 0.3 have no values yet
+    # that run simulated the comparator, the bias block and the DAC from their schematics, so its netlist
+    # column's "schematic" means leaf blocks, whatever the configuration extracts now
     config = datasheet.load_config(os.path.join(os.path.dirname(__file__), "..", "signoff", "paisa.toml"))
+    config["all_extracted"] = False
     table, missing = datasheet.characteristics(os.path.join(CASES, "paisa"), config)
     assert rows_of(table)["hysteresis"][3:7] == ["295.7 to 300.6 (2)", "295 to 300.4 (2)", "296.6 to 300.9 (2)",
                                                  "schematic"]

@@ -1,6 +1,8 @@
-"""Writes doc/datasheet.md from doc/datasheet.in.md, signoff's values of one run and the model plots' summary."""
+"""Writes doc/datasheet.md from doc/datasheet.in.md, signoff's values and row table of one run, the pending list
+and the model plots' summary."""
 
 import argparse
+import fnmatch
 import json
 import math
 import os
@@ -17,10 +19,15 @@ MARKER = re.compile(r"<!-- generated: (?P<name>[\w ]+) -->\n(?P<body>.*?)\n?<!--
                     re.DOTALL)
 CORNER_ORDER = ["tt", "slow", "fast"]
 
-# The netlist column says schematic or layout. The model's rows, and the command benches whose column
-# says only "configured", take their source from the bench instead.
-NETLIST_SOURCES = {"schematic": "schematic", "layout": "extracted"}
-BENCH_SOURCES = {"model": "model", "logic": "model", "flow": "extracted"}
+# signoff's netlist column: "layout" in a block's configuration and "configured" in the whole circuit's mean that
+# every cell of the bench came from its extraction, and "schematic" that at least one came from a netlist with no
+# layout. Where every leaf block of the configuration has its extraction, that one is a kit standard cell.
+NETLIST_SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "extracted"}
+KIT_CELLS_SOURCE = "extracted + kit cells"
+# The model's rows and the flow's take their source from the bench. The agreement bench compares the model with
+# a transistor run of the extracted leaf blocks and the kit's standard cells.
+BENCH_SOURCES = {"model": "model", "logic": "model", "flow": "extracted",
+                 "agreement": "model against extracted + kit cells"}
 
 
 class DatasheetError(Exception):
@@ -28,7 +35,11 @@ class DatasheetError(Exception):
 
 
 def load_config(path):
-    """Corners and rows of one signoff configuration, with those of the limits file it includes."""
+    """Corners and rows of one signoff configuration, with those of the limits file it includes.
+
+    The included file holds the specification's rows; a row written in the configuration itself is the
+    project's own. all_extracted says whether every leaf block of the library is simulated from its extraction.
+    """
     try:
         with open(path, "rb") as handle:
             config = tomllib.load(handle)
@@ -36,23 +47,24 @@ def load_config(path):
         raise DatasheetError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from None
-    parts = []
+    corners, rows = [], {}
     if "include" in config:
-        parts.append(load_config(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(path))),
-                                              config["include"])))
+        included = load_config(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(path))),
+                                            config["include"]))
+        corners, rows = included["corners"], dict(included["rows"])
     for spec in config.get("spec", []):
         if "name" not in spec or "figure" not in spec:
             raise DatasheetError(f"{path}: a row without a name or a figure")
-    parts.append({"corners": [corner["name"] for corner in config.get("corner", [])],
-                  "rows": {spec["name"]: spec for spec in config.get("spec", [])}})
-    corners, rows = [], {}
-    for part in parts:
-        corners += [name for name in part["corners"] if name not in corners]
-        rows.update(part["rows"])
-    return {"corners": corners, "rows": rows}
+    corners += [corner["name"] for corner in config.get("corner", []) if corner["name"] not in corners]
+    rows.update({spec["name"]: spec for spec in config.get("spec", [])})
+    cells = config.get("library", {}).get("cells", [])
+    extracted = {cell["name"] for cell in config.get("cell", []) if cell.get("extracted")}
+    return {"corners": corners, "rows": rows, "own": {spec["name"] for spec in config.get("spec", [])},
+            "all_extracted": bool(cells) and set(cells) <= extracted}
 
 
-def limit(spec):
+def limit(spec, own=False):
+    """The row's limit, marked where it gates nothing or where it is the project's own, not the specification's."""
     if "min" in spec and "max" in spec:
         text = f"{spec['min']:g} to {spec['max']:g}"
     elif "min" in spec:
@@ -61,32 +73,79 @@ def limit(spec):
         text = f"≤ {spec['max']:g}"
     else:
         raise DatasheetError(f"row {spec['name']} has no limit")
-    return text + (" (stretch)" if spec.get("stretch") else "")
+    return text + (" (stretch)" if spec.get("stretch") else "") + (" (own)" if own else "")
 
 
-def source(spec, netlists):
+def source(spec, netlists, all_extracted=False):
     bench = spec["figure"].split(".")[0]
     if bench in BENCH_SOURCES:
         return BENCH_SOURCES[bench]
     unknown = set(netlists) - set(NETLIST_SOURCES)
     if unknown:
         raise DatasheetError(f"row {spec['name']}: no source for netlist {', '.join(sorted(unknown))}")
-    return ", ".join(sorted({NETLIST_SOURCES[name] for name in netlists}))
+    return ", ".join(sorted({KIT_CELLS_SOURCE if name == "schematic" and all_extracted else NETLIST_SOURCES[name]
+                             for name in netlists}))
+
+
+def read_lines(path):
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+
+
+def read_pending(path):
+    """Keys of the pending list, which may hold *; a line is a key and its reason, and # starts a comment."""
+    return [line.split()[0] for line in read_lines(path) if line.strip() and not line.lstrip().startswith("#")]
+
+
+def statuses(folder, config, name, pending):
+    """signoff's status of each row from the run's spec/table.md, with the worst corner of a missed row and
+    whether a key of the pending list covers it.
+
+    table.md has one line a row, in the configuration's order, headed by the row's about text or its name.
+    """
+    path = os.path.join(folder, "spec", "table.md")
+    body = [line for line in read_lines(path)[2:] if line.strip()]
+    if len(body) != len(config["rows"]):
+        raise DatasheetError(f"{path}: {len(body)} rows, the configuration has {len(config['rows'])}")
+    found = {}
+    for line, (row, spec) in zip(body, config["rows"].items()):
+        head = "| " + (spec.get("about") or row).replace("|", "\\|") + " | "
+        if not line.startswith(head) or not line.endswith(" |"):
+            raise DatasheetError(f"{path}: the line {line[:60]!r} is not row {row}")
+        cells = line[len(head):-2].split(" | ")
+        if len(cells) != 7:
+            raise DatasheetError(f"{path}: row {row} has {len(cells)} cells after its name, 7 expected")
+        # "on the schematic" follows the verdict where a cell of the bench had no layout, as Source says
+        where, status = cells[3], cells[6].removesuffix(" (stretch)").removesuffix(" on the schematic")
+        if status not in ("met", "missed"):
+            raise DatasheetError(f"{path}: row {row} is {status!r}")
+        if status == "missed":
+            status += f", worst at {where.split(' sample ')[0]}"
+            if any(fnmatch.fnmatchcase(f"{name}:spec:{row}", key) for key in pending):
+                status += ", pending"
+        found[row] = status
+    return found
 
 
 def ordered(corners):
     return [name for name in CORNER_ORDER if name in corners] + [name for name in corners if name not in CORNER_ORDER]
 
 
-def characteristics(folder, config):
-    """Tables of one configuration's rows and their definitions, and the cells that were judged but not measured."""
+def characteristics(folder, config, status=None):
+    """Tables of one configuration's rows and their definitions, and the cells that were judged but not measured.
+
+    status, signoff's word for each row (see statuses), adds a Status column.
+    """
     order, values, units, netlists = results_table.read_values(folder)
     unknown = [name for name in order if name not in config["rows"]]
     if unknown:
         raise DatasheetError(f"{folder}: rows not in the configuration: {', '.join(unknown)}")
     corners = ordered(config["corners"] + [c for name in order for c in values[name] if c not in config["corners"]])
-    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Source |",
-             "|---|---|---|" + "---|" * len(corners) + "---|"]
+    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " |" + " Status |" * (status is not None) + " Source |",
+             "|---|---|---|" + "---|" * len(corners) + "---|" * (status is not None) + "---|"]
     definitions = ["| Row | Definition |", "|---|---|"]
     missing = []
     for name, spec in config["rows"].items():
@@ -100,8 +159,11 @@ def characteristics(folder, config):
                 text = "not measured"
                 missing.append(f"{name} at {corner}")
             cells.append(text)
-        lines.append(f"| {name} | {limit(spec)} | {spec.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {source(spec, netlists.get(name, set()))} |")
+        if status is not None:
+            cells.append(status[name])
+        lines.append(f"| {name} | {limit(spec, name in config.get('own', ()))} | {spec.get('unit', '')} | "
+                     + " | ".join(cells)
+                     + f" | {source(spec, netlists.get(name, set()), config.get('all_extracted', False))} |")
         about = spec.get("about", "").replace("|", "\\|")
         definitions.append(f"| {name} | {about} |")
     return "\n".join(lines) + "\n\n" + "\n".join(definitions), missing
@@ -349,6 +411,8 @@ def main(argv=None):
     parser.add_argument("--plots", default=os.path.join(ROOT, "doc", "model_plots.json"))
     parser.add_argument("--blocks", default=os.path.join(ROOT, "doc", "block_figures.json"))
     parser.add_argument("--floorplan", default=os.path.join(ROOT, "doc", "floorplan.json"))
+    parser.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"),
+                        help="the pending list that the run judged against")
     parser.add_argument("--power", default="paisa", help="the configuration whose power and offset are quoted")
     parser.add_argument("--bench", action="append", default=[], metavar="BENCH=FOLDER=LABEL",
                         help="take the offset, dc or flow runs from another signoff folder, made by the run LABEL")
@@ -367,10 +431,12 @@ def main(argv=None):
         blocks["run"] = f"The values below come from {arguments.run}."
     missing = []
     main_folder = None
+    pending = read_pending(arguments.pending) if arguments.folders else []
     for folder in arguments.folders:
         name = os.path.basename(os.path.normpath(folder))
         config = load_config(os.path.join(arguments.configs, name + ".toml"))
-        blocks[f"characteristics {name}"], unmeasured = characteristics(folder, config)
+        blocks[f"characteristics {name}"], unmeasured = characteristics(
+            folder, config, statuses(folder, config, name, pending))
         missing += [f"{name}: {item}" for item in unmeasured]
         if name == arguments.power:
             main_folder = folder

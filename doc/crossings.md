@@ -48,3 +48,5 @@ The calibration is the block that the crossings move most, because the RC produc
 The comparator's steered currents have their least room at fast_hot_low_supply, where the hot devices and the low supply meet. There the cascodes keep 32 mV above their Vdsat at the trips and the copies 47 mV, and the input current moves by 0.32 µA across a trip, against 0.05 µA or less elsewhere, because the steered copy starts to leave saturation. Δ stays within 298.3 and 299.2 mV at every corner here, and both copies settle within 0.1% in 1.08 µs at slow, the latest of them.
 
 OTA1's extracted loop is closest to its 60 MHz row at rc_high_hot (60.8 MHz) and at the slow corner (63.6 MHz), where the poly resistors and the MIM caps are both high and the OTA is slow or hot. Its phase margin is lowest at fast_hot_low_supply (60.2°, row 55°).
+
+`vi_pm_deg` is the phase margin of T/(1 − T), where T is the closed-loop response of the bias block's V/I from VREFP to the RH node X. VREFP enters at G through MA2, while the loop runs from X through MA1 and the MA3/MA4 mirror to G, so the figure leaves out the mirror's pole and reads above the loop's phase margin, which none of these runs measures. It is not a check of a 45° margin.

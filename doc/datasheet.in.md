@@ -46,15 +46,16 @@ RST_N must stay low until VDD is inside its range and for at least 2 µs after V
 <!-- generated: run -->
 <!-- end of generated run -->
 
-Every row below is judged by `signoff` against the specification's limit. The corners are tt (1.8 V, 27 °C), slow (ss, res and cap high, 1.7 V, −40 °C) and fast (ff, res and cap low, 1.9 V, 85 °C). Where a corner ran fixed-seed mismatch samples, the cell gives the range and, in parentheses, the number of runs. A blank cell means that the row is not judged at that corner, and a stretch row gates nothing.
+Every row below is judged by `signoff` against its limit. A limit marked (own) is the project's, on a figure for which the specification sets none; every other limit is the specification's. The corners are tt (1.8 V, 27 °C), slow (ss, res and cap high, 1.7 V, −40 °C) and fast (ff, res and cap low, 1.9 V, 85 °C). Where a corner ran fixed-seed mismatch samples, the cell gives the range and, in parentheses, the number of runs. A blank cell means that the row is not judged at that corner, and a stretch row gates nothing. The Status column is signoff's verdict on the row in the same run: met, or missed with the corner of its worst value, and pending where the row stands in `signoff/pending` with its reason.
 
 The Source column says where each figure comes from:
 
 | Source | Meaning |
 |---|---|
-| model | the real-number loop model in Icarus, with its parameters from the block testbenches at the same corner; the logic's testbench also runs around this model |
-| schematic | a testbench in ngspice with at least one leaf block from its schematic (junction areas, no wire loads) |
-| extracted | a testbench in ngspice with every leaf block extracted from its layout (the first-integrator core in both integrators, the comparator, the bias block and the three DACs), or the calibration logic after the OpenROAD flow, timed with its extracted parasitics |
+| model | the real-number loop model in Icarus, with its parameters from the block testbenches at the same corner on the extracted leaf blocks; the logic's testbench also runs around this model |
+| extracted | a testbench in ngspice in which every leaf block that it holds (the first-integrator core in both integrators, the comparator, the bias block and the three DACs) comes from its extraction, or the calibration logic after the OpenROAD flow, timed with its extracted parasitics |
+| extracted + kit cells | as extracted, with the kit's standard cells of the sampler, the bit drivers and the glue from the kit's SPICE netlists, which carry none of their own wiring |
+| model against extracted + kit cells | the model's idle run against a transistor idle run, extracted + kit cells, at the same corner and trim code |
 
 In the whole-circuit testbenches the parts that are not drawn yet (the integrators' input and reset gates, the calibration path, the sampler and its glue) are kit devices and kit cells from netlists, and the wires between blocks are the floorplan's estimated loads (see Layout).
 
@@ -63,7 +64,7 @@ The whole circuit (`signoff/paisa.toml`):
 <!-- generated: characteristics paisa -->
 <!-- end of generated characteristics paisa -->
 
-In the run above the dc testbench started its two levels at 4.8 µs. The committed testbench starts them at 6 µs again, where release 0.3 read a DC error of 0.395, 0.093 and 1.122% FS at tt, slow and fast, because the mean over 400 cycles moves by about a percent of full scale with the loop's phase when a level starts.
+The DC error rows read one 400-cycle window at each level, placed 100 cycles after the level starts (`python/paisa_measure.py`). Other 400-cycle windows of the same record differ from that one by several bits, of 0.5% FS each, because the mean carries the integrators' states at both ends of its window.
 
 The drawn core of the first integrator, extracted (`signoff/paisa_int1.toml`):
 

@@ -80,13 +80,13 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **Steered sink too large.** At W = 130 µm, L = 16 µm it put several pF on IHYST and moved the trip early in the step test. It is kept at W = 65 µm, L = 8 µm.
 
-**V/I loop margin.** With 0.8 pF of compensation the V/I loop had 50°. It now has 1.6 pF.
+**V/I loop margin.** With 0.8 pF of compensation the stability testbench's V/I figure, T/(1 − T) of the closed-loop response from VREFP to X, read 50°. It now has 1.6 pF. That figure leaves out the pole of the amplifier's mirror and reads above the loop's own margin.
 
 **Model range.** pfet_01v8_lvt at L = 0.15 µm and at L = 24 µm is outside the model's bins and stops ngspice. The inverter uses a regular PFET and LVT devices stay at L ≤ 12 µm.
 
 **Δ carried a transistor factor.** In the loop the release 0.1 comparator read Δ 2 to 4% wide, because its width carried the pair's body-effect factor and moved 1.4% for 30 mV of input common mode. The steered current now flows through equal input resistors Rin, and IHYST = Vs/RH with RH = 4·Rin of the same unit, so Δ = 2·IHYST·Rin = Vs/2. With the final cells, 20 seeds at tt, slow and fast give 297.1 to 300.4 mV in the hysteresis testbench (clean-clone run of 2026-12-22), and Δ moves at most 0.13% for 50 mV of common mode at any corner or crossing.
 
-**V/I loop oscillated with a large amplifier pair.** A 32/8 µm pair put about 2 pF on the 68 kΩ RH node, and the loop oscillated at −3° of margin with IHYST swinging 15%. The pair is now 16/4 µm and the compensation cap 48 µm square, which gives 68°.
+**V/I loop oscillated with a large amplifier pair.** A 32/8 µm pair put about 2 pF on the 68 kΩ RH node, and the loop oscillated with IHYST swinging 15%, where the V/I figure read −3°. The pair is now 16/4 µm and the compensation cap 48 µm square, for which it read 68°.
 
 **V/I offset set the spread of Δ.** The release 0.1 amplifier (pair 4/1, loads 2/1) gave σ = 4 mV of offset, 0.66% of Vs. Pair 16/4 and loads 4/4, sized so that the loads' Vgs matches the pass device's, give σ = 0.9 mV.
 
@@ -160,4 +160,4 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 
 **The spectrum run's post-processing looked in the wrong folder.** `python/paisa_spectrum.py` opened its waveform file in the folder it started in, which is the project's, so the first `make spectrum` finished its 146-minute transient and then stopped with no figure. It now changes to the run folder first, as the other post scripts read theirs, and it was run again on the same waveforms.
 
-**A shorter dc testbench moved the DC error.** Starting the dc levels at 4.8 µs instead of 6 µs, to save about 77 cycles a run, moved the DC error from 0.395, 0.093 and 1.122% FS to 0.895, 1.093 and 1.378% FS at tt, slow and fast in a clean-clone run, while the cal testbench shortened in the same way kept its figures. The mean over a 400-cycle window carries the integrators' states at its two ends, so it moves by about a percent of full scale with the loop's phase when the level starts. The levels start at 6 µs again.
+**A shorter dc testbench moved the DC error.** Starting the dc levels at 4.8 µs instead of 6 µs, to save about 77 cycles a run, moved the DC error from 0.395, 0.093 and 1.122% FS to 0.895, 1.093 and 1.378% FS at tt, slow and fast in a clean-clone run, while the cal testbench shortened in the same way kept its figures. The mean over a 400-cycle window carries the integrators' states at its two ends, so it moves with the loop's phase when the level starts. The levels start at 6 µs again.

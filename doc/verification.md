@@ -30,7 +30,7 @@ Release 0.3's clean-clone run took 72 minutes on one 8-core machine and 191 minu
 - **Merged extraction of the core.** Magic writes every finger and every dummy of the drawn core as a device of its own (203 MOS where the schematic has 53). `python/paisa_merge.py` merges parallel fingers into one device of their summed width with nf, and leaves shorted dummies out. Every parasitic capacitance is kept. signoff simulates this netlist after matching it against the schematic. A single device of the summed width keeps the mismatch of the whole gate area, because the kit's mismatch terms scale with 1/sqrt(W·L) of the instance. The cal testbench at tt took 1241 CPU-s with Magic's fingers and 777 CPU-s merged (−37%), and its figures agree to five digits.
 - **Own rows on the existing samples.** `comparator_clean_edges` and `meas_v1_hold` now take the cal testbench's five seeds at each corner, and `hysteresis_common_mode` and `comparator_input_step` the hyst testbench's twenty. Every sample must meet them, which is stricter than the nominal run, and three nominal cal runs and three nominal hyst runs are gone.
 - **A shorter cal deck.** The cal testbench raises MEAS at 4.8 µs instead of 5.2 µs and ends at 6.4 µs instead of 6.8 µs. A calibration within its 160-cycle limit ends by 4.7 µs. At tt without mismatch it read the same code, cycles and Δ, and a residual of 2.1909% against 2.19088%, in 742 CPU-s against 777.
-- **Tried and taken back: a shorter dc deck.** Starting the dc levels at 4.8 µs instead of 6 µs saves about 77 cycles of each dc run, but in the clean-clone run of commit 0ce95da it moved the DC error from 0.395, 0.093 and 1.122% FS to 0.895, 1.093 and 1.378% FS at tt, slow and fast. The mean over 400 cycles carries the integrators' states at both ends of its window, so it moves with the loop's phase when the level starts, by about a percent of full scale. The row was still met, but it no longer measured the same thing, so the dc levels start at 6 µs again.
+- **Tried and taken back: a shorter dc deck.** Starting the dc levels at 4.8 µs instead of 6 µs saves about 77 cycles of each dc run, but in the clean-clone run of commit 0ce95da it moved the DC error from 0.395, 0.093 and 1.122% FS to 0.895, 1.093 and 1.378% FS at tt, slow and fast. The mean over 400 cycles carries the integrators' states at both ends of its window, so it moves with the loop's phase when the level starts. The row was still met, but it no longer measured the same thing, so the dc levels start at 6 µs again.
 - **The agreement testbench.** The transistor idle run moved from the `model` testbench to `agreement`, so the Rcal fault, which reruns `model_sndr` at every corner, no longer repeats a whole-loop transient. The idle deck also stops 502 cycles after CAL_DONE instead of 650 cycles after reset release, which ends it at about 11.8 µs instead of 12.4 µs with the same bits.
 
 ## Run costs
