@@ -322,6 +322,8 @@ def test_power_by_block(tmp_path):
     assert "| comparator | 0.400 | 16.0% |" in text
     assert "| total, the power row | 2.500 | 100% |" in text
     assert "adds an estimated 0.317 mW at 64 MHz" in text and "(extracted, run Z)" in text
+    config = dict(config, all_extracted=True)
+    assert "draws 2.5 mW from VDD (extracted + kit cells, run Y)." in datasheet.power(folder, config, folder, "run Y", "run Z")
 
     folder, config = write_runs(str(tmp_path / "other"), dc_print=DC_PRINT.replace("power_mw = 2.5", "power_mw = 2.6"))
     with pytest.raises(datasheet.DatasheetError, match="power row judged"):

@@ -267,7 +267,7 @@ def offsets(folder, config, run):
         span = max([span] + [runs[index]["offset_code_span_uv"] for index in runs])
         lines.append(f"| {corner} | {len(runs)} | {before[0]:.3f} | {before[1]:.3f} | {codes.pop():.0f} | "
                      f"{calibrated[0]:.3f} | {calibrated[1]:.3f} | {ota[1]:.3f} | {rest[1]:.1f} |")
-    where = source(spec, netlists.get("input_offset", set()))
+    where = source(spec, netlists.get("input_offset", set()), config.get("all_extracted", False))
     return ("\n".join(lines) + f"\n\nIn every run the offsets at codes 16, 11, 4 and 21 differ by at most "
             f"{span:.2g} µV ({where}, {run}).")
 
@@ -283,7 +283,7 @@ def power(folder, config, flow_folder, run, flow_run):
     if not math.isclose(judged[0], figures["power_mw"], rel_tol=1e-5):
         raise DatasheetError(f"{folder}: the dc run printed {figures['power_mw']} mW, the power row judged {judged[0]}")
     logic = printed_figures(run_log(os.path.join(flow_folder, "spec", "flow", "tt")), ["logic_power_uw"])
-    where = source(config["rows"]["power"], netlists["power"])
+    where = source(config["rows"]["power"], netlists["power"], config.get("all_extracted", False))
     total = figures["power_mw"]
     lines = ["| Block | Power (mW) | Share of the total |", "|---|---|---|"]
     for block, label in POWER_BLOCKS:

@@ -45,55 +45,58 @@ RST_N must stay low until VDD is inside its range and for at least 2 µs after V
 ## Electrical characteristics
 
 <!-- generated: run -->
-The values below come from make check on a clean clone of commit 0ce95da, 2026-12-23, 05:34 to 06:51 UTC.
+The values below come from `.ci/run` on a clean clone of commit a8d3feb on 8 cores, 2026-12-24, 00:07 to 00:43 UTC (36 minutes, exit 0).
 <!-- end of generated run -->
 
-Every row below is judged by `signoff` against the specification's limit. The corners are tt (1.8 V, 27 °C), slow (ss, res and cap high, 1.7 V, −40 °C) and fast (ff, res and cap low, 1.9 V, 85 °C). Where a corner ran fixed-seed mismatch samples, the cell gives the range and, in parentheses, the number of runs. A blank cell means that the row is not judged at that corner, and a stretch row gates nothing.
+Every row below is judged by `signoff` against its limit. A limit marked (own) is the project's, on a figure for which the specification sets none; every other limit is the specification's. The corners are tt (1.8 V, 27 °C), slow (ss, res and cap high, 1.7 V, −40 °C) and fast (ff, res and cap low, 1.9 V, 85 °C). Where a corner ran fixed-seed mismatch samples, the cell gives the range and, in parentheses, the number of runs. A blank cell means that the row is not judged at that corner, and a stretch row gates nothing. The Status column is signoff's verdict on the row in the same run: met, or missed with the corner of its worst value, and pending where the row stands in `signoff/pending` with its reason.
 
 The Source column says where each figure comes from:
 
 | Source | Meaning |
 |---|---|
-| model | the real-number loop model in Icarus, with its parameters from the block testbenches at the same corner; the logic's testbench also runs around this model |
-| schematic | whole-circuit testbenches in ngspice, with the drawn core extracted in both integrators and every other cell from its schematic (junction areas and estimated wire loads) |
-| extracted | the drawn core alone, extracted from its layout, or the calibration logic after the OpenROAD flow, timed with its extracted parasitics |
+| model | the real-number loop model in Icarus, with its parameters from the block testbenches at the same corner on the extracted leaf blocks; the logic's testbench also runs around this model |
+| extracted | a testbench in ngspice in which every leaf block that it holds (the first-integrator core in both integrators, the comparator, the bias block and the three DACs) comes from its extraction, or the calibration logic after the OpenROAD flow, timed with its extracted parasitics |
+| extracted + kit cells | as extracted, with the kit's standard cells of the sampler, the bit drivers and the glue from the kit's SPICE netlists, which carry none of their own wiring |
+| model against extracted + kit cells | the model's idle run against a transistor idle run, extracted + kit cells, at the same corner and trim code |
+
+In the whole-circuit testbenches the parts that are not drawn yet (the integrators' input and reset gates, the calibration path, the sampler and its glue) are kit devices and kit cells from netlists, and the wires between blocks are the floorplan's estimated loads (see Layout).
 
 The whole circuit (`signoff/paisa.toml`):
 
 <!-- generated: characteristics paisa -->
-| Row | Limit | Unit | tt | slow | fast | Source |
-|---|---|---|---|---|---|---|
-| dc_error_typical | ≤ 2 | % FS | 0.895 |  |  | schematic |
-| dc_error | ≤ 2 | % FS | 0.895 | 1.093 | 1.378 | schematic |
-| dc_error_stretch | ≤ 1 (stretch) | % FS | 0.895 | 1.093 | 1.378 | schematic |
-| cal_cycles | ≤ 160 | fs cycles | 102 to 115 (5) | 108 to 126 (5) | 103 to 111 (5) | schematic |
-| cal_residual | ≤ 5 | % | 0.865 to 2.789 (5) | 0.734 to 2.736 (5) | 0.2283 to 3.267 (5) | schematic |
-| hysteresis | 240 to 360 | mV | 295.7 to 300.6 (20) | 295 to 300.4 (20) | 296.6 to 300.9 (20) | schematic |
-| ota1_phase_margin | ≥ 55 | deg | 66.17 | 74.47 | 61.2 | schematic |
-| ota1_unity_gain | ≥ 60 | MHz | 75.55 | 64.51 | 85.22 | schematic |
-| ota2_phase_margin | ≥ 45 | deg | 63.93 | 70.87 | 59.99 | schematic |
-| cmfb1_phase_margin | ≥ 45 | deg | 59.94 | 66.87 | 56.06 | schematic |
-| cmfb2_phase_margin | ≥ 45 | deg | 58.15 | 65.04 | 55.12 | schematic |
-| bias_startup_current | ≥ 5 | uA | 13.27 | 9.406 | 18.4 | schematic |
-| bias_startup_time | ≤ 2000 | ns | 167.5 | 309.1 | 132.9 | schematic |
-| power | ≤ 7 | mW | 2.552 |  |  | schematic |
-| model_sndr | ≥ 58 | dB | 59.5 | 59.47 | 60.06 | model |
-| model_sndr_stretch | ≥ 64 (stretch) | dB | 59.5 | 59.47 | 60.06 | model |
-| toggle_agreement | ≤ 5 | % | 0 | 0 | 0 | schematic |
-| logic_bench | ≤ 0 | count | 0 |  |  | model |
-| flow_violations | ≤ 0 | count | 0 |  |  | extracted |
-| flow_setup_slack | ≥ 0 | ns | 4.327 |  |  | extracted |
-| flow_hold_slack | ≥ 0 | ns | 0.1031 |  |  | extracted |
-| comparator_clean_edges | ≤ 0 | count | 0 (5) | 0 (5) | 0 (5) | schematic |
-| meas_v1_hold | ≤ 3 | mV | 0.183 to 0.1957 (5) | 0.1767 to 0.1893 (5) | 0.1807 to 0.1876 (5) | schematic |
-| ota2_output_cm | ≤ 20 | mV | 10.34 | 15.91 | 18.05 | schematic |
-| hysteresis_common_mode | ≤ 0.5 | % | 0.0271 to 0.1762 (20) | 0.00502 to 0.1661 (20) | 0.005395 to 0.3057 (20) | schematic |
-| comparator_input_step | ≤ 1 | uA | 0.01669 to 0.03587 (20) | 0.01438 to 0.09929 (20) | 0.03947 to 0.04897 (20) | schematic |
-| hysteresis_current_startup | ≤ 2000 | ns | 674.6 | 1081 | 485 | schematic |
-| vi_phase_margin | ≥ 45 | deg | 60.85 | 57.95 | 62.81 | schematic |
-| dac_on_resistance | ≤ 1000 | Ohm | 397.3 | 724 | 293 | schematic |
-| input_path_linearity | ≥ 70 | dB | 138.3 | 105.9 | 154.5 | schematic |
-| input_offset | -9 to 9 | mV | -7.803 to 4.364 (20) | -8.366 to 4.936 (20) | -7.346 to 3.853 (20) | schematic |
+| Row | Limit | Unit | tt | slow | fast | Status | Source |
+|---|---|---|---|---|---|---|---|
+| dc_error_typical | ≤ 2 | % FS | 1.395 |  |  | met | extracted + kit cells |
+| dc_error | ≤ 2 | % FS | 1.395 | 0.5931 | 0.3781 | met | extracted + kit cells |
+| dc_error_stretch | ≤ 1 (stretch) | % FS | 1.395 | 0.5931 | 0.3781 | missed, worst at tt | extracted + kit cells |
+| cal_cycles | ≤ 160 | fs cycles | 105 to 115 (5) | 112 to 125 (5) | 104 to 112 (5) | met | extracted + kit cells |
+| cal_residual | ≤ 5 | % | 1.244 to 2.399 (5) | 2.854 to 4.115 (5) | 0.09362 to 0.6998 (5) | met | extracted + kit cells |
+| hysteresis | 240 to 360 | mV | 295.5 to 301.6 (20) | 294.5 to 303.1 (20) | 294.9 to 301.2 (20) | met | extracted + kit cells |
+| ota1_phase_margin | ≥ 55 | deg | 66.05 | 74.17 | 61.08 | met | extracted + kit cells |
+| ota1_unity_gain | ≥ 60 | MHz | 74.13 | 63.17 | 83.85 | met | extracted + kit cells |
+| ota2_phase_margin | ≥ 45 | deg | 63.53 | 70 | 59.82 | met | extracted + kit cells |
+| cmfb1_phase_margin | ≥ 45 | deg | 59.82 | 66.73 | 55.99 | met | extracted + kit cells |
+| cmfb2_phase_margin | ≥ 45 | deg | 57.68 | 64.61 | 54.71 | met | extracted + kit cells |
+| bias_startup_current | ≥ 5 | uA | 13.25 | 9.385 | 18.38 | met | extracted |
+| bias_startup_time | ≤ 2000 | ns | 234.8 | 367.5 | 141.3 | met | extracted |
+| power | ≤ 7 | mW | 2.519 |  |  | met | extracted + kit cells |
+| model_sndr | ≥ 58 | dB | 61.67 | 59.01 | 62.39 | met | model |
+| model_sndr_stretch | ≥ 64 (stretch) | dB | 61.67 | 59.01 | 62.39 | missed, worst at slow | model |
+| toggle_agreement | ≤ 5 | % | 1.56 | 5.17 | 0 | missed, worst at slow, pending | model against extracted + kit cells |
+| logic_bench | ≤ 0 | count | 0 |  |  | met | model |
+| flow_violations | ≤ 0 | count | 0 |  |  | met | extracted |
+| flow_setup_slack | ≥ 0 | ns | 4.327 |  |  | met | extracted |
+| flow_hold_slack | ≥ 0 | ns | 0.1031 |  |  | met | extracted |
+| comparator_clean_edges | ≤ 0 (own) | count | 0 (5) | 0 (5) | 0 (5) | met | extracted + kit cells |
+| meas_v1_hold | ≤ 3 (own) | mV | 0.1815 to 0.1824 (5) | 0.1703 to 0.189 (5) | 0.1766 to 0.1833 (5) | met | extracted + kit cells |
+| ota2_output_cm | ≤ 20 (own) | mV | 11.13 | 16.2 | 16.51 | met | extracted + kit cells |
+| hysteresis_common_mode | ≤ 0.5 (own) | % | 0.01035 to 0.2198 (20) | 0.02297 to 0.1797 (20) | 0.01504 to 0.288 (20) | met | extracted + kit cells |
+| comparator_input_step | ≤ 1 (own) | uA | 0.03232 to 0.04716 (20) | 0.03641 to 0.06121 (20) | 0.04183 to 0.06865 (20) | met | extracted + kit cells |
+| hysteresis_current_startup | ≤ 2000 (own) | ns | 787.1 | 1249 | 533.4 | met | extracted |
+| vi_phase_margin | ≥ 45 (own) | deg | 57.11 | 53.95 | 59.36 | met | extracted + kit cells |
+| dac_on_resistance | ≤ 1000 (own) | Ohm | 377.5 | 704.1 | 265.4 | met | extracted + kit cells |
+| input_path_linearity | ≥ 70 (own) | dB | 138.5 | 105.9 | 154.6 | met | extracted |
+| input_offset | -9 to 9 (own) | mV | -5.68 to 3.242 (20) | -6.571 to 3.586 (20) | -4.702 to 2.748 (20) | met | extracted |
 
 | Row | Definition |
 |---|---|
@@ -124,27 +127,65 @@ The whole circuit (`signoff/paisa.toml`):
 | hysteresis_common_mode | largest change of the trip width for input common modes of VCM - 50 mV and VCM + 50 mV |
 | comparator_input_step | change of the differential current that the comparator's inputs draw from OTA2's outputs across a trip; OTA2 integrates it into a jump of v2 |
 | hysteresis_current_startup | time from VDD reaching 90% on a 100 ns ramp to both hysteresis currents staying within 0.1% of their final values; reset release, and with it the calibration's first step, may come 2 us after VDD reaches 90% |
-| vi_phase_margin | loop gain of the V/I that forces the reference difference across RH in the bias block |
+| vi_phase_margin | phase margin of T/(1 - T), where T is the closed-loop response of the bias block's V/I from VREFP to the RH node X; VREFP enters at G through MA2, while the loop runs from X through MA1 and the MA3/MA4 mirror to G, so the figure leaves out the mirror's pole and reads above the loop's phase margin, which no testbench measures; the floor of 45 deg bounds this figure and is not a check of a 45 deg margin |
 | dac_on_resistance | worst on-resistance of a DAC gate at VREFP or VREFN, 1% of the 100 kOhm DAC resistor |
 | input_path_linearity | third harmonic of the input current below the tone, -6 dBFS at 100 kHz into the first integrator's input path |
 | input_offset | input-referred offset at the calibrated code, the bitstream mean at zero input times Vs, from the first integrator's pin currents at DC with DAC1 in each state |
 <!-- end of generated characteristics paisa -->
 
-In the run above the dc testbench started its two levels at 4.8 µs. The committed testbench starts them at 6 µs again, where release 0.3 read a DC error of 0.395, 0.093 and 1.122% FS at tt, slow and fast, because the mean over 400 cycles moves by about a percent of full scale with the loop's phase when a level starts.
+The DC error rows read one 400-cycle window at each level, placed 100 cycles after the level starts (`python/paisa_measure.py`). Other 400-cycle windows of the same record differ from that one by several bits, of 0.5% FS each, because the mean carries the integrators' states at both ends of its window.
 
 The drawn core of the first integrator, extracted (`signoff/paisa_int1.toml`):
 
 <!-- generated: characteristics paisa_int1 -->
-| Row | Limit | Unit | tt | slow | fast | Source |
-|---|---|---|---|---|---|---|
-| ota1_phase_margin | ≥ 55 | deg | 66.17 | 74.47 | 61.2 | extracted |
-| ota1_unity_gain | ≥ 60 | MHz | 75.55 | 64.51 | 85.22 | extracted |
+| Row | Limit | Unit | tt | slow | fast | Status | Source |
+|---|---|---|---|---|---|---|---|
+| ota1_phase_margin | ≥ 55 | deg | 66.07 | 74.21 | 61.11 | met | extracted |
+| ota1_unity_gain | ≥ 60 | MHz | 74.36 | 63.36 | 84.13 | met | extracted |
 
 | Row | Definition |
 |---|---|
 | ota1_phase_margin | differential loop of the first integrator, extracted, at trim codes 0 and 31, loaded by the second integrator's input; worst of the codes |
 | ota1_unity_gain | unity-gain frequency of the same loop, extracted; worst of the codes |
 <!-- end of generated characteristics paisa_int1 -->
+
+The drawn comparator fed by the drawn bias block, extracted (`signoff/paisa_comp.toml`):
+
+<!-- generated: characteristics paisa_comp -->
+| Row | Limit | Unit | tt | slow | fast | Status | Source |
+|---|---|---|---|---|---|---|---|
+| hysteresis | 240 to 360 | mV | 298.7 | 298.7 | 298.3 | met | extracted |
+
+| Row | Definition |
+|---|---|
+| hysteresis | upper minus lower differential trip point of the drawn comparator, extracted, fed by the bias block; target Vs/2 = 300 mV, within 20% |
+<!-- end of generated characteristics paisa_comp -->
+
+The drawn bias block, extracted, loaded by two drawn comparators (`signoff/paisa_bias.toml`):
+
+<!-- generated: characteristics paisa_bias -->
+| Row | Limit | Unit | tt | slow | fast | Status | Source |
+|---|---|---|---|---|---|---|---|
+| bias_startup_current | ≥ 5 | uA | 13.25 | 9.385 | 18.38 | met | extracted |
+| bias_startup_time | ≤ 2000 | ns | 234.8 | 367.5 | 141.3 | met | extracted |
+
+| Row | Definition |
+|---|---|
+| bias_startup_current | beta-multiplier reference current of the drawn bias block, extracted, at the end of the supply ramps, starting from all nodes at zero |
+| bias_startup_time | worst time from VDD reaching 90% to the reference current of the drawn bias block, extracted, staying within 5% of its final value |
+<!-- end of generated characteristics paisa_bias -->
+
+The drawn DAC, extracted (`signoff/paisa_dac.toml`):
+
+<!-- generated: characteristics paisa_dac -->
+| Row | Limit | Unit | tt | slow | fast | Status | Source |
+|---|---|---|---|---|---|---|---|
+| dac_on_resistance | ≤ 1000 (own) | Ohm | 377.5 | 704.1 | 265.4 | met | extracted |
+
+| Row | Definition |
+|---|---|
+| dac_on_resistance | worst on-resistance of a DAC gate at VREFP or VREFN, 1% of the 100 kOhm DAC resistor |
+<!-- end of generated characteristics paisa_dac -->
 
 ## Offset
 
@@ -155,11 +196,11 @@ The offset testbench (`bench/offset.sp`) measures this at DC. OTA1 holds its sum
 <!-- generated: offset -->
 | Corner | Runs | Before calibration, mean (mV) | Before, σ (mV) | Code after | After calibration, mean (mV) | After, σ (mV) | OTA1 offset, σ (mV) | Rest, σ (µV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 20 | -1.275 | 2.761 | 11 | -1.275 | 2.761 | 1.378 | 12.4 |
-| slow | 20 | -1.460 | 3.000 | 4 | -1.460 | 3.000 | 1.490 | 40.3 |
-| fast | 20 | -1.096 | 2.588 | 21 | -1.096 | 2.588 | 1.292 | 7.7 |
+| tt | 20 | 0.159 | 2.097 | 11 | 0.159 | 2.097 | 1.049 | 13.5 |
+| slow | 20 | 0.158 | 2.373 | 4 | 0.158 | 2.373 | 1.186 | 44.5 |
+| fast | 20 | 0.125 | 1.827 | 21 | 0.125 | 1.827 | 0.913 | 7.0 |
 
-In every run the offsets at codes 16, 11, 4 and 21 differ by at most 1.8e-05 µV (schematic, make check on a clean clone of commit 0ce95da, 2026-12-23, 05:34 to 06:51 UTC).
+In every run the offsets at codes 16, 11, 4 and 21 differ by at most 1.7e-05 µV (extracted, `.ci/run` on a clean clone of commit a8d3feb on 8 cores, 2026-12-24, 00:07 to 00:43 UTC (36 minutes, exit 0)).
 <!-- end of generated offset -->
 
 The two columns agree because the trim switches only capacitors, which carry no current at DC, and the calibration disconnects the input while it runs, so it cannot see or correct the offset. The spread is about twice OTA1's, and the last column, the offset plus twice OTA1's own, is the share of R1, R1d and the DAC gates, a few tens of µV at most. OTA1's spread is within the budget of σ(Vos) ≤ 1.5 mV for OTA1 (3 mV at the input). The row `input_offset` bounds every sample to ±9 mV, three times that budget's σ at the input.
@@ -167,20 +208,20 @@ The two columns agree because the trim switches only capacitors, which carry no 
 ## Power
 
 <!-- generated: power -->
-At tt the running modulator draws 2.55 mW from VDD (schematic, make check on a clean clone of commit 0ce95da, 2026-12-23, 05:34 to 06:51 UTC).
+At tt the running modulator draws 2.52 mW from VDD (extracted + kit cells, `.ci/run` on a clean clone of commit a8d3feb on 8 cores, 2026-12-24, 00:07 to 00:43 UTC (36 minutes, exit 0)).
 
 | Block | Power (mW) | Share of the total |
 |---|---|---|
-| bias | 0.258 | 10.1% |
-| first integrator | 1.019 | 39.9% |
-| second integrator and calibration path | 0.956 | 37.5% |
-| comparator | 0.305 | 12.0% |
-| DAC drivers (three DACs and the bit driver) | 0.006 | 0.2% |
-| sampler and glue (clock buffer, flip-flop, logic buffers and gates, output buffer) | 0.006 | 0.2% |
+| bias | 0.257 | 10.2% |
+| first integrator | 1.001 | 39.7% |
+| second integrator and calibration path | 0.939 | 37.3% |
+| comparator | 0.306 | 12.1% |
+| DAC drivers (three DACs and the bit driver) | 0.009 | 0.4% |
+| sampler and glue (clock buffer, flip-flop, logic buffers and gates, output buffer) | 0.006 | 0.3% |
 | the testbench's flip-flop on BS | 0.001 | 0.1% |
-| total, the power row | 2.552 | 100% |
+| total, the power row | 2.519 | 100% |
 
-The calibration logic, which is co-simulated and draws nothing in ngspice, adds an estimated 0.317 mW at 64 MHz from OpenROAD's report_power on the routed design (extracted, make check on a clean clone of commit 0ce95da, 2026-12-23, 05:34 to 06:51 UTC).
+The calibration logic, which is co-simulated and draws nothing in ngspice, adds an estimated 0.317 mW at 64 MHz from OpenROAD's report_power on the routed design (extracted, `.ci/run` on a clean clone of commit a8d3feb on 8 cores, 2026-12-24, 00:07 to 00:43 UTC (36 minutes, exit 0)).
 <!-- end of generated power -->
 
 This is the mean VDD power of the dc testbench from the start of its 400-cycle window at +0.4 FS to the end of the one at −0.4 FS. It excludes the bench's reference and clock sources. In that testbench each block group of `paisa_mod_core` takes its own supply pin, which `paisa_mod` joins at VDD. The bias block hands the reference currents of both OTAs and the comparator, and the two hysteresis currents, out of its own supply, so its row includes them and the comparator's row holds only its own branches. The testbench's flip-flop on BS draws from VDD as well and is counted in the total, as it always has been.
@@ -223,6 +264,85 @@ In the calibration plot the dashed lines are the comparator's trip points from t
 
 ## Layout
 
-The first integrator's core (OTA1 with its CMFB, R1, R1d and the trim array) is drawn by `layout/paisa_int1_core.tcl` and measures 261.5 × 155.3 µm. `make layout-plot` runs `tools/plot_layout.py` on the GDS of `make layout` to write the plot below.
+Every leaf block is drawn by one short Magic Tcl script in `layout/`, which places the kit's devices and draws its own wires. The scripts share their drawing helpers (rectangles, via stacks, tap rings, device placement and ports) through `layout/paisa_draw.tcl`. `make layout` builds each block's GDS, and `make merged` writes its extraction with the parallel fingers merged into one device each, named after the schematic's device, which every testbench simulates.
+
+| Block | Script | Matching |
+|---|---|---|
+| first-integrator core | `paisa_int1_core.tcl` | common-centroid input pair and CMFB pair, interdigitated loads, R and Rd units interleaved between the sides with end dummies, and the trim units of both sides in one common-centroid array inside a dummy ring |
+| comparator | `paisa_comp.tcl` | preamplifier pair (ABBA) and cross-coupled load in common centroid, the tail and its mirror on shared centroids, the two IHYST steering paths mirrored about the centre line with their wires, and the Rin units of both sides interleaved (P N N P P N N P) with end dummies |
+| bias | `paisa_bias.tcl` | MN1 and MN2 (1:4) and MP1 and MP2 in common centroid, the IHYST sources MV, MVO and MVO2 mirrored about one centroid, the cascodes in common centroid about MR, and the two RH strings interleaved with end dummies |
+| DAC | `paisa_dac.tcl` | the YP and YN gates mirrored about the centre line with both references fed on it, and the selp and seln drivers mirrored, the nets that cross the centre line swapping tracks so that both run the same length |
+
+Δ = 2·IHYST·Rin is a ratio of the comparator's Rin to the bias block's RH, so both are drawn from the same unit (res_high_po_1p41, l = 36 µm) with vertical bodies.
+
+The floorplan below places the blocks as a top level would, so that the lengths of the wires between them set the loads that stay estimated. `make floorplan` runs `tools/floorplan.py` on `layout/floorplan.toml`, with the drawn blocks' sizes and pins taken from their GDS, and writes the sketch and the tables below. Each wire is its Manhattan length of 0.3 µm metal3 over substrate, from the area and fringe capacitance in Magic's SKY130 technology file, without coupling to its neighbours. These loads stand in `spice/paisa_mod.spice` and in the model's edge testbench.
+
+![Floorplan sketch of the modulator](floorplan.png)
+
+<!-- generated: floorplan -->
+| Block | Cell | Width (µm) | Height (µm) | Area (µm²) | Size from |
+|---|---|---|---|---|---|
+| first integrator core | paisa_int1_core | 261.5 | 155.3 | 40618 | GDS |
+| DAC1 | paisa_dac | 20.2 | 40.6 | 819 | GDS |
+| Rcal and its park gates, 16 res_high_po_1p41 units in one row | (not drawn) | 60.0 | 125.0 | 7500 | estimate |
+| comparator | paisa_comp | 57.4 | 175.7 | 10089 | GDS |
+| bias | paisa_bias | 125.5 | 168.5 | 21151 | GDS |
+| calibration logic, the routed die of the flow, with its output buffers | (not drawn) | 80.0 | 80.0 | 6400 | estimate |
+| clock buffer, sampling flip-flop, bit drivers and ramp gate, kit cells | (not drawn) | 30.0 | 25.0 | 750 | estimate |
+
+| Net | From, to | Length (µm) | Load (fF) |
+|---|---|---|---|
+| v1p | int1.OUTP, int2.XP | 188 | 16.1 |
+| v1n | int1.OUTN, int2.XN | 191 | 16.3 |
+| v2p | int2.OUTP, comp.INP | 18 | 1.6 |
+| v2n | int2.OUTN, comp.INN | 20 | 1.7 |
+| d1p | dac1.YN, int1.DP | 16 | 1.4 |
+| d1n | dac1.YP, int1.DN | 35 | 3.0 |
+| d2p | dac2.YP, int2.DP | 36 | 3.0 |
+| d2n | dac2.YN, int2.DN | 15 | 1.3 |
+| cp | dacc.YN, calpath.CP | 37 | 3.1 |
+| cn | dacc.YP, calpath.CN | 14 | 1.2 |
+| s2p | calpath.SP, int2.SP | 89 | 7.6 |
+| s2n | calpath.SN, int2.SN | 73 | 6.3 |
+| comp | comp.OUT, sampler.COMP | 4 | 0.3 |
+| bsd | sampler.BSD, dac2.D, dac1.D | 601 | 51.5 |
+| busy_n | logic.BUSY_N, dac1.EN | 602 | 51.6 |
+| en2 | logic.EN2, dac2.EN | 284 | 24.3 |
+| up | logic.UP, dacc.D | 281 | 24.1 |
+| calen | logic.CALEN, dacc.EN | 276 | 23.7 |
+| icomp | bias.ICOMP, comp.IBIAS | 281 | 24.1 |
+| ihystp | bias.IHYSTP, comp.IHYSTP | 101 | 8.6 |
+| ihystn | bias.IHYSTN, comp.IHYSTN | 117 | 10.0 |
+| iota1 | bias.IOTA1, int1.IBIAS | 298 | 25.6 |
+| iota2 | bias.IOTA2, int2.IBIAS | 188 | 16.1 |
+<!-- end of generated floorplan -->
+
+`make layout-plot` runs `tools/plot_layout.py` on each GDS to write the plots below.
 
 ![The drawn core of the first integrator, from the GDS of make layout](paisa_int1_layout.png)
+
+![The drawn comparator, from the GDS of make layout](paisa_comp_layout.png)
+
+![The drawn bias block, from the GDS of make layout](paisa_bias_layout.png)
+
+![The drawn DAC, from the GDS of make layout](paisa_dac_layout.png)
+
+## Drawn blocks against their schematics
+
+The loop model reads the comparator's trip width, offset and delay and the DAC's delay, edge and skew from block testbenches at each corner, and the bias block sets the currents. The table gives each figure from the schematics, with no wire loads, and from the extracted layouts. `make block-figures` runs the model's block testbenches and the start-up testbench once with `--schematic` and takes the extracted figures from the last `make model-corners`, and `tools/block_figures.py` writes `doc/block_figures.json`, from which this table is made.
+
+<!-- generated: block figures -->
+| Block | Figure | Unit | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
+|---|---|---|---|---|---|---|---|---|
+| comparator | trip width Δ (`comp_delta_mv`) | mV | 299.5 | 300.5 | 299.4 | 300.8 | 299.8 | 299.6 |
+| comparator | offset (`comp_offset_mv`) | mV | 0.9345 | 0.8712 | 1.033 | 1.013 | 1.504 | 1.385 |
+| comparator | delay (`comp_delay_ns`) | ns | 1.458 | 2.742 | 1.789 | 3.245 | 1.108 | 2.393 |
+| DAC | delay (`dac_delay_ns`) | ns | 0.8533 | 1.017 | 1.209 | 1.457 | 0.6931 | 0.8228 |
+| DAC | edge (`dac_edge_ns`) | ns | 0.08261 | 0.1309 | 0.1495 | 0.2346 | 0.06399 | 0.1006 |
+| DAC | rise/fall skew (`dac_skew_ns`) | ns | 0.01357 | 0.001544 | 0.0513 | 0.03914 | 0.006339 | 0.001068 |
+| DAC | delay of the 100 kΩ resistor (`res_delay_ns`) | ns | 1.019 | 1.019 | 1.341 | 1.341 | 0.7268 | 0.7268 |
+| bias | reference current (`ibias_ua`) | µA | 13.29 | 13.25 | 9.409 | 9.385 | 18.44 | 18.38 |
+| bias | hysteresis current (`ihyst_ua`) | µA | 17.44 | 17.44 | 15.87 | 15.87 | 19.67 | 19.67 |
+
+*From make block-figures of 2026-12-23 at commit bedd8bc.*
+<!-- end of generated block figures -->
