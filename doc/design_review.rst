@@ -369,9 +369,9 @@ A reader who had no part in release 0.3 ran ``.ci/run`` on a clean clone of it, 
      - ``paisa_mod_core`` has one supply pin per block group, which ``paisa_mod`` joins at VDD. The dc testbench feeds each from its own copy of the VDD ramp and prints the power of each. The flow reports the calibration logic's power at the typical Liberty and 64 MHz.
      - dc at tt in ``make check``: bias 0.258, first integrator 1.019, second integrator 0.956, comparator 0.305, DAC drivers 0.006, sampler and glue 0.006 mW, total 2.552 mW; flow: 0.317 mW for the logic
    * - V7
-     - Release 0.4's documents read the V/I's T/(1 − T) estimate as a 45° margin and one DC window as every window, and the datasheet showed release 0.3's figures.
+     - Release 0.4's documents read the V/I's T/(1 − T) estimate as a 45° margin and one DC window as every window; the datasheet showed release 0.3's figures.
      - minor
-     - Each figure described for what it is; datasheet regenerated from one run.
+     - Each described as measured; datasheet regenerated.
      - ``make datasheet``
 
 Layout review of the comparator, bias and DAC
