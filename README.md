@@ -97,7 +97,7 @@ The table below is written by `tools/results_table.py` from signoff's `spec/valu
 | paisa_crossings | crossing_residual | % |  |  |  | 0.1767 | 0.02962 | 0.1142 | schematic | 4 of 4 |
 <!-- end of generated table -->
 
-These figures come from one run of `.ci/run` on a clean clone of commit a8d3feb on 2026-12-24, 00:07 to 00:43 UTC (36 minutes on 8 cores, exit 0, with an empty HOME), the run from which `doc/datasheet.md` is generated too. The clean-clone run of commit f9c9158 on 2026-12-23 gave the same figures in every cell. `paisa_int1`, `paisa_comp`, `paisa_bias`, `paisa_dac` and `paisa_crossings` ended SIGNOFF PASS, and `paisa` ended SIGNOFF OPEN, with all its planted faults caught. Its one open row is the model's idle agreement at slow, 5.17% against 5%, which stands in `signoff/pending` with its reason. The Extracted blocks column counts the leaf blocks that a configuration simulates from their merged extractions. Every whole-circuit row holds all four. signoff's Netlist column reads `schematic` there, because the kit's standard cells of the sampler, bit drivers and glue come from the kit's netlists, and `configured` where every cell that the testbench holds comes from its extraction, as in the model rows. The stretch rows are missed for the DC error at tt and for the model's SNDR at every corner (59.01 to 62.39 dB against 64 dB). The DC error rows read one 400-cycle window at each level, placed 100 cycles after the level starts; other windows of the same record differ from it by several bits, of 0.5% FS each. `vi_phase_margin` is the phase margin of T/(1 − T), where T is the closed-loop response of the bias block's V/I from VREFP to the RH node X; it leaves out the pole of the amplifier's mirror and so reads above the loop's phase margin, which no testbench measures. Its floor of 45° is the project's own, on this figure, and not a check of a 45° margin. `make spectrum` at tt gives 61.98 dB on transistors for a −6 dBFS tone at 54.7 kHz over 8192 cycles, from the cells of release 0.3 with schematic comparator, bias and DAC (its run is recorded in the datasheet).
+These figures come from one run of `.ci/run` on a clean clone of commit a8d3feb on 2026-12-24, 00:07 to 00:43 UTC (36 minutes on 8 cores, exit 0, with an empty HOME), the run from which `doc/datasheet.md` is generated too. The clean-clone run of commit f9c9158 on 2026-12-23 gave the same figures in every cell. `paisa_int1`, `paisa_comp`, `paisa_bias`, `paisa_dac` and `paisa_crossings` ended SIGNOFF PASS, and `paisa` ended SIGNOFF OPEN, with all its planted faults caught. Its one open row is the model's idle agreement at slow, 5.17% against 5%, which stands in `signoff/pending` with its reason. The Extracted blocks column counts the leaf blocks that a configuration simulates from their merged extractions. Every whole-circuit row holds all four. signoff's Netlist column reads `schematic` there, because the kit's standard cells of the sampler, bit drivers and glue come from the kit's netlists, and `configured` where every cell that the testbench holds comes from its extraction, as in the model rows. The stretch rows are missed for the DC error at tt and for the model's SNDR at every corner (59.01 to 62.39 dB against 64 dB). The DC error rows read one 400-cycle window at each level, placed 100 cycles after the level starts. `tools/dc_windows.py` slides that window over each level of the same run's dc records: every window that starts 19 or more cycles after the level's step is within 2% FS, and 9 of the 615 windows, each starting 0 to 18 cycles after the step, read above it, up to 2.093% FS at slow and 2.122% FS at fast. `vi_phase_margin` is the phase margin of T/(1 − T), where T is the closed-loop response of the bias block's V/I from VREFP to the RH node X; it leaves out the pole of the amplifier's mirror and so reads above the loop's phase margin, which no testbench measures yet (`vi_loop_gain` in `signoff/pending`). Its floor of 45° is the project's own, on this figure, and not a check of a 45° margin. `make spectrum` at tt gives 61.98 dB on transistors for a −6 dBFS tone at 54.7 kHz over 8192 cycles, from the cells of release 0.3 with schematic comparator, bias and DAC (its run is recorded in the datasheet).
 
 `make sim` at tt, with the drawn core extracted in both integrators and the other cells from their schematics (2026-12-22, about an hour on one core), gave CAL_DONE at 3.96 µs with code 11, a DC error of 0.43% FS at +0.4 FS, and a gain of 0.978 for a −6 dBFS tone at 125 kHz. The plot, which `python/paisa_sim.py` writes and which is copied to `doc/`, shows the last 3 µs of that tone.
 
@@ -129,5 +129,5 @@ The project needs these tools on the path: `signoff` (the sign-off command, whic
 | `python/` | measurements run after the testbenches, the model and logic benches, and the `make sim` and `make spectrum` figures |
 | `tests/` | measurement tests, logic testbenches, planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tools/` | generators of the layout plots, the floorplan, the block figures, the datasheet, the crossings table, the results table and the run costs |
+| `tools/` | generators of the layout plots, the floorplan, the block figures, the datasheet, the crossings table, the results table and the run costs, and the DC error over every window of the dc records |
 | `doc/` | datasheet, design review table, the record of design failures, the crossings, the verification notes with the cost of every run, and the plots |

@@ -64,7 +64,7 @@ The whole circuit (`signoff/paisa.toml`):
 <!-- generated: characteristics paisa -->
 <!-- end of generated characteristics paisa -->
 
-The DC error rows read one 400-cycle window at each level, placed 100 cycles after the level starts (`python/paisa_measure.py`). Other 400-cycle windows of the same record differ from that one by several bits, of 0.5% FS each, because the mean carries the integrators' states at both ends of its window.
+The DC error rows read one 400-cycle window at each level, placed 100 cycles after the level starts (`python/paisa_measure.py`). The mean carries the integrators' states at both ends of its window, so other windows of the same record read otherwise, in steps of one bit, 0.5% FS. `tools/dc_windows.py` slides the window over each level of the dc records of the run above: every window that starts 19 or more cycles after the level's step reads within the row's 2% FS, and 9 of the 615 windows, each starting 0 to 18 cycles after the step, read above it, up to 2.093% FS at slow (−0.4 FS) and 2.122% FS at fast (both levels). The row's own windows read 0.093 to 1.395% FS.
 
 The drawn core of the first integrator, extracted (`signoff/paisa_int1.toml`):
 

@@ -161,3 +161,5 @@ The release 0.1 comparator steered 2.03·IHYST between the source nodes of a deg
 **The spectrum run's post-processing looked in the wrong folder.** `python/paisa_spectrum.py` opened its waveform file in the folder it started in, which is the project's, so the first `make spectrum` finished its 146-minute transient and then stopped with no figure. It now changes to the run folder first, as the other post scripts read theirs, and it was run again on the same waveforms.
 
 **A shorter dc testbench moved the DC error.** Starting the dc levels at 4.8 µs instead of 6 µs, to save about 77 cycles a run, moved the DC error from 0.395, 0.093 and 1.122% FS to 0.895, 1.093 and 1.378% FS at tt, slow and fast in a clean-clone run, while the cal testbench shortened in the same way kept its figures. The mean over a 400-cycle window carries the integrators' states at its two ends, so it moves with the loop's phase when the level starts. The levels start at 6 µs again.
+
+**The DC error leaves 2% FS in windows that start just after a level step.** The dc row reads one 400-cycle window a level, 100 cycles after the level starts. Sliding that window over each level of the dc records of the clean-clone run of commit a8d3feb (`tools/dc_windows.py build/signoff/paisa`) showed 9 of 615 windows above 2% FS. Each of them starts 0 to 18 cycles after the step: up to 2.093% FS at slow (−0.4 FS) and 2.122% FS at fast (both levels). Every window that starts 19 or more cycles after the step is within 2% FS. Cause: the mean carries the integrators' states at both ends of its window, which moves it with the window's phase in steps of one bit, 0.5% FS. The windows above 2% FS also begin within 18 cycles of a 0.8 FS input step, about two limit-cycle periods, and how much of their error is the loop's response to that step was not separated. No change was made, because the specification's row is about DC inputs, and these windows begin within 18 cycles of the step. The documents now give the spread.
